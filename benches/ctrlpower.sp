@@ -1,0 +1,33 @@
+* Control power at code 128 and N_ch = 16
+.param vdd=1.8 vref=1.145
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/charger.sp
+.include ../build/controller_gl_128.sp
+.include board.sp
+
+* preset to tracking at code 128 just before the first pulse
+.param itrack={5e-6*vdd*1e6/(256*16)} rpreset=15.75 tpreset=7.45u
+.include preset.sp
+.ic v(vc)={128/256*vdd-itrack*rpreset} v(vout)={128/256*vdd-itrack*rpreset} v(duty)={128/256*vdd}
+
+* power-down released at 1.2 us, N_ch = 16
+vpd pd_source 0 pwl(0 {vdd} 1.2u {vdd} 1.202u 0)
+rpd pd_source pd 50
+rlow nlow 0 1k
+rn4 n4 vdd 1k
+xdut pvdd 0 vdd 0 clk vref pd nlow nlow nlow nlow n4 nlow nlow sw done seg charger
+cdone done 0 10f
+cseg seg 0 10f
+
+.control
+tran 2n 31u
+* VDD pin alone over ten whole cycles, once the big segment has joined
+let control = v(vdd)*i(vivdd)
+let stage = v(pvdd)*i(vipvdd)
+meas tran p_w avg control from=20.5u to=30.5u
+meas tran pstage_w avg stage from=20.5u to=30.5u
+meas tran seg_on find v(seg) at=20.5u
+let p_uw = 1e6*p_w
+echo "p_uw = $&p_uw"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Divrise measurement code."""

@@ -1,0 +1,229 @@
+"""Figures of the charger's benches, from the waveforms that the decks write."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from .waves import WaveError, codes_at, column, crossings, pulses, read_table, sample
+
+LSB_S = 1e-6 / 256
+
+
+def window_edges(table, vdd, first_code, steps):
+    """Rising CLK edges that open the first pulse of first_code and of first_code + steps."""
+    time, clock = column(table, "time"), column(table, "clk")
+    edges = crossings(time, clock, vdd / 2)
+    edges = edges[edges + 5e-9 < time[-1]]
+    codes = codes_at(table, edges, vdd / 2)
+    bounds = []
+    for code in (first_code, first_code + steps):
+        found = np.nonzero(codes == code)[0]
+        if not len(found):
+            raise WaveError(f"code {code} never reaches a rising CLK edge in the run")
+        bounds.append(edges[found[0]])
+    return bounds
+
+
+def efficiency(table, start, end, capacitance, inductance):
+    """(dE_C + dE_L) / E_in between two times, in per cent."""
+    time = column(table, "time")
+    energy_in = sample(time, column(table, "ein"), [start, end])
+    voltage = sample(time, column(table, "vc"), [start, end])
+    current = sample(time, column(table, "il"), [start, end])
+    drawn = energy_in[1] - energy_in[0]
+    if drawn <= 0:
+        raise WaveError("no energy was drawn over the window")
+    stored = 0.5 * capacitance * (voltage[1] ** 2 - voltage[0] ** 2) + 0.5 * inductance * (current[1] ** 2 - current[0] ** 2)
+    return 100.0 * stored / drawn
+
+
+def dnl(widths, gaps=0):
+    """Worst |DNL| in LSB of {code: width} over steps between consecutive codes, with the LSB from the end points.
+
+    Up to gaps codes may be missing inside the range; the steps next to a missing code are left out.
+    """
+    codes = sorted(widths)
+    missing = (codes[-1] - codes[0] + 1 - len(codes)) if codes else 0
+    if len(codes) < 3 or missing > gaps:
+        raise WaveError(f"DNL needs a width for every code of a range of three or more ({missing} missing)")
+    lsb = (widths[codes[-1]] - widths[codes[0]]) / (codes[-1] - codes[0])
+    if lsb <= 0:
+        raise WaveError("the pulse width does not rise over the range")
+    steps = [((widths[code + 1] - widths[code]) / lsb - 1, code + 1) for code in codes if code + 1 in widths]
+    value, where = max(steps, key=lambda step: abs(step[0]))
+    return abs(value), where, lsb
+
+
+def widths_by_code(table, vdd, signal="pwm", active_high=True):
+    """{code: [widths]} of every pulse on signal, by the code on the code lines at its start."""
+    time = column(table, "time")
+    found = pulses(time, column(table, signal), vdd / 2, active_high)
+    if not found:
+        raise WaveError(f"no complete pulse on {signal}")
+    starts = np.array([start for start, _ in found])
+    codes = codes_at(table, starts, vdd / 2)
+    result = {}
+    for (start, end), code in zip(found, codes):
+        result.setdefault(int(code), []).append(end - start)
+    return result, found
+
+
+def clocked_pulses(table, vdd, signal="pwm", window=20e-9):
+    """(pulses that start within window after a rising CLK edge, stray pulses that start elsewhere)."""
+    time = column(table, "time")
+    found = pulses(time, column(table, signal), vdd / 2)
+    if not found:
+        raise WaveError(f"no complete pulse on {signal}")
+    edges = crossings(time, column(table, "clk"), vdd / 2)
+    clocked, stray = [], []
+    for start, end in found:
+        earlier = edges[edges <= start + 1e-12]
+        (clocked if len(earlier) and start - earlier[-1] < window else stray).append((start, end))
+    return clocked, stray
+
+
+def ramp_widths_by_code(table, vdd, vref):
+    """{code: [widths]} from each clocked rising PWM edge to the ramp's crossing of vref in that pulse."""
+    time, ramp = column(table, "time"), column(table, "ramp")
+    found, _ = clocked_pulses(table, vdd)
+    crossings_up = crossings(time, ramp, vref)
+    starts = np.array([start for start, _ in found])
+    codes = codes_at(table, starts, vdd / 2)
+    result = {}
+    for (start, end), code in zip(found, codes):
+        inside = crossings_up[(crossings_up > start) & (crossings_up < end + 20e-9)]
+        if not len(inside):
+            raise WaveError(f"the ramp never reaches VREF in the pulse at {start * 1e6:.3f} us")
+        result.setdefault(int(code), []).append(inside[0] - start)
+    return result
+
+
+def crossover_power(table, flip_level, window, signal="req"):
+    """Mean input power in the window before the first rising edge of signal, and that edge.
+
+    Over a slow linear ramp, a window of twice the averager's time constant reads the same power as the averager
+    does at the flip, so the figure carries no lag from the ramp.
+    """
+    time = column(table, "time")
+    flips = crossings(time, column(table, signal), flip_level)
+    if not len(flips):
+        raise WaveError("the segment never flips in the run")
+    flip = flips[0]
+    if flip - window < time[0]:
+        raise WaveError("the segment flips before a whole averaging window has run")
+    energy = sample(time, column(table, "ein"), [flip - window, flip])
+    return (energy[1] - energy[0]) / window, flip
+
+
+def release_times(table, vdd, lsb=LSB_S, settle_pulses=8, last_only=False):
+    """For each falling edge of PD: time to the first high-side pulse within 1 LSB of the settled width."""
+    time = column(table, "time")
+    releases = crossings(time, column(table, "pd"), vdd / 2, rising=False)
+    if not len(releases):
+        raise WaveError("PD is never released in the run")
+    asserted = crossings(time, column(table, "pd"), vdd / 2, rising=True)
+    found = pulses(time, column(table, "gate_p_small"), vdd / 2, active_high=False)
+    results = []
+    for release in releases[-1:] if last_only else releases:
+        later = asserted[asserted > release]
+        stop = later[0] if len(later) else time[-1]
+        chosen = [(start, end) for start, end in found if release < start < stop]
+        if len(chosen) <= settle_pulses:
+            raise WaveError(f"fewer than {settle_pulses + 1} pulses follow the release at {release * 1e6:.3f} us")
+        settled = float(np.median([end - start for start, end in chosen[settle_pulses // 2:settle_pulses + 1]]))
+        valid = [(start, end) for start, end in chosen if abs(end - start - settled) <= lsb]
+        if not valid:
+            raise WaveError("no pulse within 1 LSB of the settled width")
+        results.append((valid[0][0] - release, chosen[0][1] - chosen[0][0], settled))
+    return results
+
+
+def ramp_check(table, vdd, steps, first=10, last=246):
+    """(codes whose pulse count is not steps, codes whose mean width falls, DONE's cycle count from wake)."""
+    by_code, _ = widths_by_code(table, vdd, "gate_p_small", active_high=False)
+    wrong = [code for code in range(first, last) if len(by_code.get(code, [])) != steps]
+    means = [float(np.mean(by_code[code])) for code in range(first, last + 1) if code in by_code]
+    falls = sum(later <= earlier for earlier, later in zip(means, means[1:]))
+    time = column(table, "time")
+    wake = crossings(time, column(table, "drv_en"), vdd / 2)
+    done = crossings(time, column(table, "done"), vdd / 2)
+    if not len(wake) or not len(done):
+        raise WaveError("the run shows no wake or no DONE")
+    falling = crossings(time, column(table, "clk"), vdd / 2, rising=False)
+    cycles = int(np.sum((falling > wake[0] + 100e-9) & (falling < done[0] + 100e-9)))
+    return wrong, falls, cycles, done[0]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m divrise.measure")
+    parser.add_argument("figure", choices=["window", "dnl", "crossover", "release", "charge"])
+    parser.add_argument("table")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--vref", type=float, default=1.145, help="dnl: the comparator's threshold")
+    parser.add_argument("--code", type=int, default=128, help="window: first code")
+    parser.add_argument("--steps", type=int, default=4, help="window: codes in the window")
+    parser.add_argument("--nch", type=int, default=1, help="charge: pulses per code")
+    parser.add_argument("--capacitance", type=float, default=5e-6)
+    parser.add_argument("--inductance", type=float, default=100e-6)
+    parser.add_argument("--first", type=int, default=10)
+    parser.add_argument("--last", type=int, default=246)
+    parser.add_argument("--window", type=float, default=10e-6, help="crossover: averaging time before the flip")
+    parser.add_argument("--signal", default="req", help="crossover: the column that flips")
+    parser.add_argument("--last-release", action="store_true", help="release: report the last release alone")
+    arguments = parser.parse_args(argv)
+
+    try:
+        table = read_table(arguments.table)
+        print(f"measure: {arguments.figure} from {arguments.table}, {len(column(table, 'time'))} rows", file=sys.stderr)
+        if arguments.figure == "window":
+            start, end = window_edges(table, arguments.vdd, arguments.code, arguments.steps)
+            later_start, later_end = window_edges(table, arguments.vdd, arguments.code + 1, arguments.steps)
+            first = efficiency(table, start, end, arguments.capacitance, arguments.inductance)
+            later = efficiency(table, later_start, later_end, arguments.capacitance, arguments.inductance)
+            print(f"eff_pct = {first:.4f}")
+            print(f"eff_later_pct = {later:.4f}")
+            print(f"shift_pts = {abs(later - first):.4f}")
+        elif arguments.figure == "dnl":
+            by_code = ramp_widths_by_code(table, arguments.vdd, arguments.vref)
+            edges, _ = widths_by_code(table, arguments.vdd)
+            _, stray = clocked_pulses(table, arguments.vdd)
+            print(f"stray_pulses = {len(stray)}" + "".join(f"   (at {start * 1e6:.3f} us)" for start, _ in stray[:3]))
+            missing = [code for code in range(arguments.first, arguments.last + 1) if code not in by_code]
+            if arguments.first in missing or arguments.last in missing:
+                raise WaveError(f"no clocked pulse at code {missing[0]}, an end of the range")
+            print(f"missing_codes = {len(missing)}" + "".join(f"   (code {code})" for code in missing[:3]))
+            widths = {code: float(np.median(by_code[code])) for code in range(arguments.first, arguments.last + 1) if code in by_code}
+            worst, where, lsb = dnl(widths, gaps=5)
+            print(f"dnl_lsb = {worst:.4f}")
+            print(f"dnl_worst_code = {where}")
+            print(f"lsb_ns = {lsb * 1e9:.4f}")
+            print(f"offset_lsb = {widths[arguments.first] / lsb - arguments.first:.3f}")
+            delays = [float(np.median(edges[code])) - widths[code] for code in widths]
+            print(f"trip_delay_ns = {np.median(delays) * 1e9:.3f}")
+            print(f"trip_delay_spread_ns = {(max(delays) - min(delays)) * 1e9:.3f}")
+        elif arguments.figure == "crossover":
+            power, flip = crossover_power(table, arguments.vdd / 2, arguments.window, arguments.signal)
+            print(f"pin_mw = {power * 1e3:.4f}")
+            print(f"flip_us = {flip * 1e6:.3f}")
+        elif arguments.figure == "release":
+            for delay, first, settled in release_times(table, arguments.vdd, last_only=arguments.last_release):
+                print(f"t_us = {delay * 1e6:.4f}")
+                print(f"first_width_ns = {first * 1e9:.3f}")
+                print(f"settled_width_ns = {settled * 1e9:.3f}")
+        elif arguments.figure == "charge":
+            wrong, falls, cycles, done = ramp_check(table, arguments.vdd, arguments.nch, arguments.first, arguments.last)
+            vc = float(sample(column(table, "time"), column(table, "vc"), done)[0])
+            print(f"bad_codes = {len(wrong)}" + (f"   (first: code {wrong[0]})" if wrong else ""))
+            print(f"width_falls = {falls}")
+            print(f"done_cycles = {cycles}")
+            print(f"done_cycle_error = {cycles - (arguments.last - arguments.first) * arguments.nch}")
+            print(f"vc_done_pct = {100 * vc / (arguments.last / 256 * arguments.vdd):.3f}")
+    except WaveError as error:
+        print(f"Error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+Design failures
+===============
+
+Each entry is a failure met while the charger was built, with its cause and the fix now in the design.
+
+DPWM pulse started on the falling CLK edge
+   Cause: the first pulse flip-flop was a six-NAND edge-triggered toggle with an asynchronous clear. With the real ramp reference it also started pulses at falling CLK edges, in both integration methods.
+   Fix: a transmission-gate master-slave toggle. The clear forces the master to hold a zero as well as the slave, so a trip while CLK is high cannot reopen the pulse through the transparent slave once the clear is released.
+
+DPWM code 246 missed its reset window
+   Cause: every off unit's floating bottom plate still loads the ramp with about 0.58 fF, which adds an offset of about 11 LSB, and the first reference current was taken from a bench replica at exactly C_ref VREF f.
+   Fix: the ramp reference's ripple error makes the ramp current about 6 % higher than C_ref VREF f, which shortens every pulse, and the reset switch was doubled to 8 um. The offset is linear in the code and leaves DNL alone. The margin is printed by the DNL bench as ``margin246_ns``.
+
+Simulation cost of the DPWM array
+   Cause: 255 unit switches, each with its own floating bottom-plate node, tripled the cost of every time step of the whole charger.
+   Fix: the 2^k unit switches of bit k share the bit's bottom-plate strap, so they are one device of 2^k fingers. Each unit capacitor is still its own instance.
+
+Whole-charger transient at a 1 ns step
+   Cause: ngspice cuts the truncation tolerance (trtol) from 7 to 1 for the whole circuit when XSPICE bridges are present, so the co-simulated controller made every analog node take steps of about 1.5 ns.
+   Fix: the sign-off configuration sets ``xtrtol=7``, which restores the default tolerance, and the charger's transient fell from about 8.7 s to about 2.4 s of CPU per simulated microsecond at tt.
+
+DPWM widths under coarse steps
+   Cause: with a 2 ns to 5 ns maximum step, the falling PWM edge, which the comparator sets from currents of about 1 uA, moves by up to half a step from code to code. That noise alone read as 0.4 LSB of DNL.
+   Fix: the DNL bench reads each width from the rising PWM edge to the ramp's crossing of VREF, which a 4 ns step resolves on a linear ramp (within 0.05 LSB of a 0.5 ns run over codes 10 to 29). The comparator delay and its spread over the codes are printed beside it.
+
+Co-simulation that loaded no Verilog
+   Cause: a plain ngspice run of a deck whose ``sim_args`` still held ``$ROOT`` found no compiled controller, and ngspice only warned of 0 ports and went on with every controller output low.
+   Fix: decks run through the sign-off command, which fills in ``$ROOT``, and the charge bench fails when the code never moves.
+
+DPWM latch flipped under coarse steps
+   Cause: with a 4 ns maximum step the pulse flip-flop sometimes started a pulse at a falling CLK edge or just after a trip. Its storage nodes hold about 2 fF, so a full swing moves less charge than ngspice's default charge tolerance of 1e-14 C and the truncation test never rejected the step in which a latch went the wrong way. A 0.2 ns run of the same cycles was clean.
+   Fix: the latch enables were made non-overlapping and the clear pulls both storage nodes directly. The DNL bench, which needs the widths to a fraction of a nanosecond, also sets ``chgtol=1e-16``. In the whole-charger benches the tighter charge tolerance cost 70 % more CPU time, so they run at the default, with a 2 ns maximum step.
+
+DPWM restarted a pulse after its own trip
+   Cause: the trip's clear lasted only until the ramp reset pulled the comparator back, a loop of a few nanoseconds. The clear reached the slave through the master's NAND before it reached the master's own pull-down, so a master still holding a one reopened the pulse through the transparent slave as soon as the clear was released (seen at code 57 with CLK high).
+   Fix: the clear's NOR has long pull-ups, so the clear falls fast and recovers in about 5 ns, well after both latches have taken their cleared state.
+
+DPWM ramp stalled for tens of nanoseconds under trapezoidal integration
+   Cause: at 4 ns steps, trapezoidal ringing on the ramp reference and the array's high-impedance nodes stalled the ramp for 40 to 80 ns in some cycles, which read as pulses 50 ns too long. The same cycles at 0.25 ns steps were clean, so the stall was numerical.
+   Fix: gear integration in the DNL bench. A held code 146 then gives widths within 0.2 ns of the 0.25 ns run. Gear took about twice the CPU time of the trapezoidal method, so the whole-charger benches, which measure energies and pulse counts rather than sub-nanosecond widths, stay trapezoidal.
+
+Top-plate switching of the DPWM array
+   Cause: switching each bit's top plates onto the ramp through transmission gates, tried to avoid floating bottom plates, added each gate's junctions to every selected unit. The gain rose by about 10 %, and codes above about 220 no longer tripped within the period.
+   Fix: the array was returned to bottom-plate switching, whose offset from the off units is linear in the code.

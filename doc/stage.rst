@@ -1,0 +1,148 @@
+Power stage
+===========
+
+Design
+------
+
+The stage (spice/stage.sp) has a small and a big segment on each side. Each
+segment is one device with the finger count of its share of the 40-unit array,
+so the layout can split it into units without changing the netlist figures.
+
+  Device        Model                 W (um)  L (um)  Fingers  Units
+  xhigh_small   sky130_fd_pr__pfet_01v8  220   0.18     44       11
+  xhigh_big     sky130_fd_pr__pfet_01v8  580   0.18    116       29
+  xlow_small    sky130_fd_pr__nfet_01v8   88   0.15     22       11
+  xlow_big      sky130_fd_pr__nfet_01v8  232   0.15     58       29
+  xsense        sky130_fd_pr__pfet_01v8    1   0.18      1        -
+
+The sense PMOS shares the gate of the small PMOS, so N_s is 220.
+
+  Port   Direction  Function
+  PVDD   supply     Stage and driver supply
+  PVSS   supply     Stage and driver ground
+  PWM    input      High turns the high side on
+  SEG    input      High lets the big segment switch with the small one
+  EN     input      Low turns every switch off
+  SW     output     Switching node
+  SNS    output     Sense PMOS drain, held at SW by the sensor
+
+Each of the four gates has its own request gate and two tapered inverters. A
+high-side request is a NAND3 of PWM, the enable (EN, or EN and SEG for the big
+segment) and n_off. A low-side request is a NOR3 of PWM, the inverted enable
+and p_off_b. n_off is a NOR of both NMOS gates with a weak series pull-up, so
+it goes high only once both NMOS gates are near the NMOS threshold. p_off_b is a NAND
+of both PMOS gates with a long, weak series pull-down, so it goes low only
+once both PMOS gates are close to PVDD. Because every turn-on waits for both
+opposite gates, the interlock holds whatever SEG does. SEG is gated without
+retiming. A SEG edge within about a nanosecond of a PWM edge can give the big
+segment a partial gate swing, but it never turns on an opposite switch.
+
+Every PMOS in the stage, drivers included, is pfet_01v8 at L = 0.18 um. The
+stage taper is about 4 per inverter and 4.5 to 5.4 into the switch gates.
+
+Device choice
+-------------
+
+The figures below come from scripts/tables.py (5 um fingers).
+
+  Device           L (um)  R_on*W ss_cold  R_on*W ss_hot  Leakage ff_hot
+  pfet_01v8        0.15    4351 ohm um     4322 ohm um    32 nA/um
+  pfet_01v8        0.18    5135 ohm um     5139 ohm um    84 pA/um
+  pfet_01v8_hvt    0.15    5297 ohm um     5045 ohm um    7.2 pA/um
+  pfet_01v8_hvt    0.18    6001 ohm um     5891 ohm um    2.0 pA/um
+
+pfet_01v8 at L = 0.18 um was chosen. It has the lowest R_on at ss_cold of the
+allowed options, and its 84 pA/um gives 67 nA for the 800 um high side, well
+inside the 1.0 uA budget. Note that pfet_01v8_hvt at L = 0.15 um shows 6784 ohm
+um at ff_hot, higher than at tt (3995 ohm um) and higher than at L = 0.18 um
+(3584 ohm um). This looks like a model binning effect and is a further reason
+not to use it.
+
+Results
+-------
+
+These are schematic figures with estimated wire loads. R_on is measured at
+5 mA with static inputs. R_on at D = 0.5 is the mean of the PMOS and NMOS
+values. Gate energy is the charge drawn per cycle by the drivers from PVDD
+times PVDD, at 1 MHz and D = 0.5 with the bench inductor and reservoir. It
+includes the drivers' own switching and shoot-through and excludes the input
+cells.
+
+  Corner   R_on small  R_on both  PMOS small/both  NMOS small/both  Gate energy small/both
+  tt       13.80 ohm   3.68 ohm   18.66/4.95 ohm   8.95/2.40 ohm    2.81/7.28 pJ
+  ss_cold  16.94 ohm   4.36 ohm   24.88/6.32 ohm   9.00/2.40 ohm    2.22/5.88 pJ
+  ss_hot   18.68 ohm   4.88 ohm   24.45/6.35 ohm   12.92/3.41 ohm   2.31/6.32 pJ
+  ff_hot   12.42 ohm   3.34 ohm   15.86/4.27 ohm   8.98/2.42 ohm    3.91/11.10 pJ
+
+At 1 MHz the gate energy is 2.8 uW with the small segment and 7.3 uW with
+both at tt.
+
+benches/overlap.sp gives the following. Dead times are the smallest seen over
+nine edges of each kind. The SW pulse is the narrowest code-10 pulse (39 ns at
+the input) and the SW gap is the narrowest short gap (29 ns at the input),
+both at VDD/2.
+
+  Corner   overlap_ns  dead_rise_ns  dead_fall_ns  SW pulse  SW gap
+  tt       0           0.88          1.10          38.8 ns   29.6 ns
+  ss_cold  0           1.70          1.49          37.7 ns   30.3 ns
+  ss_hot   0           1.39          1.73          37.8 ns   30.4 ns
+  ff_hot   0           0.56          0.77          39.5 ns   29.0 ns
+
+Off leakage with EN low at ff_hot (ff, 1.98 V, 85 C):
+-----------------------------------------------------
+
+  SW held at   PVDD current  Current into SW
+  0 V          90 nA         67 nA out of SW
+  246/256 VDD  31 nA         18 nA
+
+Worst case is 90 nA against the 1.0 uA budget. At tt the same figures are
+below 0.4 nA.
+
+Simulation cost
+---------------
+
+The stage has 61 MOS devices. The overlap bench (stage, three input cells,
+inductor and reservoir) takes 10.1 s of CPU for 10 us at tt with a 0.5 ns
+maximum step, which is 1.0 s per simulated microsecond. With a 5 ns maximum
+step it takes 0.21 s per microsecond, and the dead times move by less than
+0.1 ns. The deck as a whole, with model loading, takes 12 to 16 s at each
+corner. scripts/tables.py takes about 100 s on one core.
+
+Planted fault
+-------------
+
+tests/faults/no_interlock.patch makes both high-side request gates take EN
+where they take n_off. The bench then reports overlap_ns of 2.92 at tt, 2.15 at
+ss_cold, 2.99 at ss_hot and 2.53 at ff_hot, with a negative dead_rise_ns. It
+was checked with patch -p1 --dry-run on a copy of the tree.
+
+Open points
+-----------
+
+The L = 0.18 um PMOS raises R_on at D = 0.5 at tt to 3.68 ohm with both
+segments and 13.8 ohm with the small one, against 3.2 and 11.7 ohm in the loss
+budget for L = 0.15 um. Conduction loss is about 15 % higher than budgeted.
+
+The small PMOS alone saturates near 15 mA at ss_cold (69 uA/um at VDS = VDD/2
+in the tables). At a 20 mA load it could not hold SW at ss_cold (SW fell to
+-0.57 V through the NMOS body diode), and at tt it dropped 0.48 V. Both
+segments together carry about 55 mA at ss_cold before they saturate, against
+about 37 mA peak at N_ch = 1. Cases that drive the small segment alone above
+about 10 mA, such as a restart with the reservoir charged, should be checked
+with this in mind.
+
+The overlap integral samples the simulator's time points. The maximum step is
+0.5 ns, and steps at the gate edges are much shorter, but an overlap shorter
+than one step could be missed. The dead times come from interpolated crossings
+of continuous gate overdrive signals and do not have this limit.
+
+The big PMOS gate overshoots PVDD by about 0.12 V when SW rises through the
+PMOS body diode with negative inductor current.
+
+The combined library's ss and ff sections were used as they are, so the
+passive corners are nominal. The stage contains no kit resistors or
+capacitors, and the wire loads are plain capacitors that do not change with
+corner.
+
+Not run: mismatch, the extracted stage, signoff sim (no configuration exists
+yet), and corners other than the four of the specification.

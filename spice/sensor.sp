@@ -1,0 +1,249 @@
+* High-side current sensor
+.subckt sensor VDD VSS SW SNS PWM CLK PD IBS VSNS
+xcore VDD VSS SW SNS PWM CLK PD IBS VSNS d1 d1 sensor_core
+.ends sensor
+
+* loop node brought out twice so the stability bench can open it
+.subckt sensor_core VDD VSS SW SNS PWM CLK PD IBS VSNS d1 m3g
+
+* bias mirror
+* Every sink is a copy of one long unit (W=1, L=16, 1 uA), so the bias that is
+* removed at the output tracks the bias that is forced through the sense FET.
+xnd1 IBS IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, long L for matching at 1 uA
+xnd2 IBS IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second unit takes the other half of 2 uA
+xnpd IBS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the mirror off in power-down
+
+* control logic
+xpi1 pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice NMOS width, L=0.18 for leakage
+xni1 pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* delay PWM by about 3 ns so the replica only meets SW after the high side is on
+xpd1 pwmb1 PWM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ input inverter
+xnd3 pwmb1 PWM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xpd2 pwmd1 pwmb1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xnd4 pwmd1 pwmb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xpd3 pwmd2 pwmd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xnd5 pwmd2 pwmd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xpd5 pwmd pwmd2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharpens the delayed edge
+xnd7 pwmd pwmd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* sense window actb = NAND(PWM, pwmd, pdb)
+* The falling PWM edge passes through one gate only, so the replica leaves SW
+* before the high side turns off.
+xpa1 actb PWM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ parallel pull-up
+xpa2 actb pwmd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ parallel pull-up
+xpa3 actb pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ parallel pull-up
+xna1 actb PWM na1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series at 3x
+xna2 na1 pwmd na2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series at 3x
+xna3 na2 pdb VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series at 3x
+xpa4 act actb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives seven switch gates
+xna4 act actb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives seven switch gates
+
+* chopper toggle on the falling PWM edge
+xpk0 ckb pwmb1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clock inverter
+xnk0 ckb pwmb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xtm1n cs1 ckb cm1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input, open while PWM is high
+xtm1p cs1 pwmb1 cm1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xpm1 cm1b cm1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
+xnm1 cm1b cm1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xpm2 cm1f cm1b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
+xnm2 cm1f cm1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
+xtm2n cm1f pwmb1 cm1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper gate
+xtm2p cm1f ckb cm1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper gate
+xts1n cm1b pwmb1 cs1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave input, open while PWM is low
+xts1p cm1b ckb cs1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xps1q cq cs1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
+xns1q cq cs1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xps2q cs1f cq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
+xns2q cs1f cq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
+xts2n cs1f ckb cs1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper gate
+xts2p cs1f pwmb1 cs1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper gate
+xpch1 chb cq VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives eight switch gates
+xnch1 chb cq VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives eight switch gates
+xpch2 ch chb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives eight switch gates
+xnch2 ch chb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives eight switch gates
+
+* share pulse at the rising CLK edge, 35 to 70 ns long
+xpc1 clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ input inverter
+xnc1 clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xpc2 clkd1 clkb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xnc2 clkd1 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xpc3 clkd2 clkd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xnc3 clkd2 clkd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xpc5 clkd clkd2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharpens the delayed edge
+xnc5 clkd clkd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* request s1 = NOR(clkb, clkd, PD)
+xps1 s1a clkb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series at 3x
+xps2 s1b clkd s1a VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series at 3x
+xps3 s1 PD s1b VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series at 3x
+xns1 s1 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xns2 s1 clkd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xns3 s1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xps4 s1n s1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
+xns4 s1n s1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* non-overlapping share and reset
+xpn1 nn1 s1n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NOR pull-up pair at 2x
+xpn2 shr rstd nn1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NOR pull-up pair at 2x
+xnn1 shr s1n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xnn2 shr rstd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xpn3 nn2 s1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NOR pull-up pair at 2x
+xpn4 rst shrd nn2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NOR pull-up pair at 2x
+xnn3 rst s1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xnn4 rst shrd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xpn5 shrb shr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
+xnn5 shrb shr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xpn6 shrd shrb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives the share gates
+xnn6 shrd shrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the share gates
+* rstb = NAND(rst, pdb), so power-down opens both reset switches
+xpn7 rstb rst VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ parallel pull-up
+xpn9 rstb pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ parallel pull-up
+xnn7 rstb rst nn3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair at 2x
+xnn9 nn3 pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair at 2x
+xpn8 rstd rstb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives the reset gates
+xnn8 rstd rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the reset gates
+
+* replica of the sense FET, three in series
+* The replica carries 2 uA, so the loop forces 6 uA of standing bias through
+* the sense FET and reverse current down to -4 uA can still be followed.
+xmo1 SW actb ro1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same device as the sense FET
+xmo2 ro1 actb ro2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same device as the sense FET
+xmo3 ro2 actb rep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same device as the sense FET
+
+* park devices, on while the high side is off
+xpk1 VDD act rp1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same chain as the replica
+xpk2 rp1 act rp2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same chain as the replica
+xpk3 rp2 act rep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same chain as the replica
+xps5 VDD act sp1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, so m3 idles at 1 uA
+xps6 sp1 act SNS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units
+
+* common-gate pair, chopped
+* ma and mb trade places, each with its own sink, at every falling PWM edge.
+* Their offset then has opposite signs in alternate cycles and averages out
+* on C_avg. The swap happens while the loop is parked.
+xma da gcg sa VDD sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.2 as=10.2 pd=72 ps=72 $ 35 um2 for offset
+xmb db gcg sb VDD sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.2 as=10.2 pd=72 ps=72 $ 35 um2 for offset
+xnsa1 da IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 2 uA per side for speed
+xnsa2 da IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnsb1 db IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnsb2 db IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+
+* source switches
+xswa1 sa chb rep VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ wide, 2 uA drops about 1 mV
+xswa2 sa ch SNS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ wide, 2 uA drops about 1 mV
+xswb1 sb chb SNS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ wide, 2 uA drops about 1 mV
+xswb2 sb ch rep VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ wide, 2 uA drops about 1 mV
+
+* drain switches, no DC current
+xdwa1n da ch d1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, carries only the loop signal
+xdwa1p da chb d1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes d1 near VDD
+xdwa2n da chb gcg VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small
+xdwa2p da ch gcg VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small
+xdwb1n db ch gcg VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small
+xdwb1p db chb gcg VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small
+xdwb2n db chb d1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small
+xdwb2p db ch d1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes d1 near VDD
+
+xcc d1 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ dominant pole, 75 fF
+xpd1o d1 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, turns m3 off in power-down
+
+* output device and steering
+xm3 outp m3g SNS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=10.6 ps=10.6 $ not lvt, which cannot be turned off at ff_hot; short L keeps d1 above the sinks at ss_cold
+xst1 VSNS actb outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode switch into the averager
+xst2 VSS act outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dumps the idle current
+
+* bias removal, four units steered with the output
+xnk1 skn IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnk2 skn IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnk3 skn IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnk4 skn IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xsk1 VSNS act skn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode switch
+xsk2 VDD actb skn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the sink in saturation while idle
+
+* averager
+xcav1 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit, 1.55 pF
+xcav2 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
+xcav3 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
+xcav4 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
+xcav5 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
+xcav6 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
+xcav7 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
+xcav8 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
+xcav9 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
+xcav10 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
+xcav11 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
+xcav12 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
+xcav13 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
+xcav14 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
+xcav15 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
+xpdv VSNS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges the averager in power-down
+
+* split sampling capacitor
+* C_s is built as 8 units reset to VDD and 17 units reset to VSS. Joined at the
+* share, they hold 8/25 of VDD (0.32 VDD) with no divider or buffer.
+xcsa1 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
+xcsa2 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
+xcsa3 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
+xcsa4 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
+xcsa5 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
+xcsa6 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
+xcsa7 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
+xcsa8 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
+xcsb1 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb2 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb3 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb4 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb5 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb6 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb7 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb8 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb9 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb10 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb11 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb12 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb13 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb14 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb15 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb16 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsb17 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+
+* reset switches
+xrsa csa rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.18 for leakage, 5 ns with 2.2 pF
+xrsb csb rstd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ns with 4.6 pF
+
+* discharge in power-down
+* Both halves go to VSS, so the lvt share switches see no voltage and do not
+* leak into the averager at ff_hot.
+xpca csa PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xpcb csb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* share switches, lvt transmission gates
+xsan csa shrd VSNS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=10.6 ps=10.6 $ about 1 ns with C_s at ff
+xsap csa shrb VSNS VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ L=0.7 holds the leak from csa to 35 nA at ff_hot, 1.5 kohm at ss_cold
+xsbn csb shrd VSNS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=10.6 ps=10.6 $ about 1 ns with C_s at ff
+xsbp csb shrb VSNS VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ same as the csa side for symmetric injection
+
+* wire-load estimates: 100 um of metal 2 on SNS and rep, 50 um elsewhere
+cwsns SNS VSS 15f
+cwrep rep VSS 15f
+cwd1 d1 VSS 5f
+cwg gcg VSS 5f
+cwsa sa VSS 5f
+cwsb sb VSS 5f
+cwda da VSS 3f
+cwdb db VSS 3f
+cwch ch VSS 5f
+cwchb chb VSS 5f
+cwout outp VSS 5f
+cwsk skn VSS 5f
+cwvs VSNS VSS 10f
+cwca csa VSS 5f
+cwcb csb VSS 5f
+cwact act VSS 8f
+cwactb actb VSS 8f
+cwshr shrd VSS 5f
+cwshb shrb VSS 5f
+cwrst rstd VSS 5f
+cwrsb rstb VSS 5f
+.ends sensor_core

@@ -1,0 +1,217 @@
+"""Measurement code against signals with known answers."""
+
+import numpy as np
+import pytest
+
+from divrise import measure
+from divrise.waves import WaveError, read_table
+
+VDD = 1.8
+PERIOD = 1e-6
+EDGE = 1e-9
+
+
+def square(time, starts, widths, high=VDD, low=0.0):
+    """A signal that is high from each start for its width, with 1 ns edges."""
+    points = [(time[0], low)]
+    for start, width in zip(starts, widths):
+        points += [(start, low), (start + EDGE, high), (start + width, high), (start + width + EDGE, low)]
+    points.append((time[-1], low))
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def clock(time, cycles):
+    return square(time, [index * PERIOD for index in range(cycles)], [PERIOD / 2] * cycles)
+
+
+def code_lines(time, codes):
+    """Code lines that take codes[k] at the falling edge of cycle k - 1 (codes[0] from the start)."""
+    lines = {}
+    for bit in range(8):
+        points = [(time[0], VDD * ((codes[0] >> bit) & 1))]
+        for index, code in enumerate(codes[1:], start=1):
+            change = (index - 0.5) * PERIOD
+            points += [(change, points[-1][1]), (change + EDGE, VDD * ((code >> bit) & 1))]
+        points.append((time[-1], points[-1][1]))
+        times, values = zip(*points)
+        lines[f"code{bit}"] = np.interp(time, times, values)
+    return lines
+
+
+def test_efficiency_known_answer(tmp_path):
+    time = np.linspace(0, 10e-6, 1001)
+    table = {"time": time, "ein": 2e-3 * time, "vc": 0.9 + 0.01e6 * time, "il": np.full_like(time, 2e-3)}
+    read = read_table(write(tmp_path / "eff.txt", table))
+    got = measure.efficiency(read, 2e-6, 6e-6, 5e-6, 100e-6)
+    stored = 0.5 * 5e-6 * ((0.9 + 0.06) ** 2 - (0.9 + 0.02) ** 2)
+    assert got == pytest.approx(100 * stored / (2e-3 * 4e-6), rel=1e-6)
+    # swapped window edges give a negative energy drawn, which must fail
+    with pytest.raises(WaveError):
+        measure.efficiency(read, 6e-6, 2e-6, 5e-6, 100e-6)
+
+
+def test_efficiency_counts_inductor_energy(tmp_path):
+    time = np.linspace(0, 4e-6, 401)
+    table = {"time": time, "ein": 1e-3 * time, "vc": np.full_like(time, 1.0), "il": 1e-3 + 1e3 * time}
+    read = read_table(write(tmp_path / "eff.txt", table))
+    stored = 0.5 * 100e-6 * ((1e-3 + 3e-3) ** 2 - (1e-3 + 1e-3) ** 2)
+    assert measure.efficiency(read, 1e-6, 3e-6, 5e-6, 100e-6) == pytest.approx(100 * stored / 2e-9, rel=1e-6)
+
+
+def test_window_edges_find_the_first_pulse_of_a_code(tmp_path):
+    time = np.linspace(0, 12e-6, 12001)
+    codes = [126, 126, 127, 127, 128, 128, 129, 129, 130, 130, 131, 131]
+    table = {"time": time, "clk": clock(time, 12), **code_lines(time, codes)}
+    read = read_table(write(tmp_path / "win.txt", table))
+    start, end = measure.window_edges(read, VDD, 128, 2)
+    assert start == pytest.approx(4e-6 + EDGE / 2, abs=2e-9)
+    assert end == pytest.approx(8e-6 + EDGE / 2, abs=2e-9)
+    with pytest.raises(WaveError):
+        measure.window_edges(read, VDD, 140, 1)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, -0.4), (-0.4, 0.2)])
+def test_dnl_picks_the_worst_step_in_either_order(first, second):
+    lsb = 3.9e-9
+    widths = {code: code * lsb + 8e-9 for code in range(10, 247)}
+    widths[50] += first * lsb
+    widths[200] += second * lsb
+    worst, where, found_lsb = measure.dnl(widths)
+    assert worst == pytest.approx(0.4, abs=1e-3)
+    assert where in ((50, 51) if abs(first) > abs(second) else (200, 201))
+    assert found_lsb == pytest.approx(lsb, rel=1e-3)
+
+
+def test_dnl_rejects_a_gap_and_a_falling_transfer():
+    with pytest.raises(WaveError):
+        measure.dnl({10: 1.0, 11: 2.0, 13: 4.0})
+    worst, where, _ = measure.dnl({10: 1.0, 11: 2.0, 13: 4.0, 14: 5.5}, gaps=1)
+    assert (worst, where) == (pytest.approx(1 / 3), 14)
+    with pytest.raises(WaveError):
+        measure.dnl({10: 3.0, 11: 2.0, 12: 1.0})
+
+
+def test_widths_by_code_from_waveforms(tmp_path):
+    time = np.linspace(0, 6e-6, 60001)
+    codes = [10, 10, 11, 11, 12, 12]
+    widths = [code * measure.LSB_S for code in codes]
+    table = {"time": time, "clk": clock(time, 6), "pwm": square(time, [index * PERIOD for index in range(6)], widths),
+             **code_lines(time, codes)}
+    by_code, found = measure.widths_by_code(read_table(write(tmp_path / "pwm.txt", table)), VDD)
+    assert sorted(by_code) == [10, 11, 12]
+    assert len(by_code[11]) == 2
+    assert np.mean(by_code[12]) == pytest.approx(12 * measure.LSB_S, abs=0.1e-9)
+
+
+def test_ramp_widths_take_the_threshold_crossing(tmp_path):
+    time = np.linspace(0, 4e-6, 40001)
+    codes = [20, 20, 21, 21]
+    starts = [index * PERIOD for index in range(4)]
+    widths = [code * measure.LSB_S for code in codes]
+    ramp = np.zeros_like(time)
+    for start, width in zip(starts, widths):
+        inside = (time >= start) & (time < start + width + 3e-9)
+        ramp[inside] = 1.145 * (time[inside] - start) / width
+    table = {"time": time, "clk": clock(time, 4), "pwm": square(time, starts, [w + 3e-9 for w in widths]), "ramp": ramp,
+             **code_lines(time, codes)}
+    by_code = measure.ramp_widths_by_code(read_table(write(tmp_path / "r.txt", table)), VDD, 1.145)
+    assert np.mean(by_code[21]) == pytest.approx(21 * measure.LSB_S - EDGE / 2, abs=0.1e-9)
+    assert np.mean(by_code[20]) == pytest.approx(20 * measure.LSB_S - EDGE / 2, abs=0.1e-9)
+    flat = {**table, "ramp": np.zeros_like(time)}
+    with pytest.raises(WaveError):
+        measure.ramp_widths_by_code(read_table(write(tmp_path / "f.txt", flat)), VDD, 1.145)
+
+
+def test_stray_pulses_are_told_apart(tmp_path):
+    time = np.linspace(0, 4e-6, 40001)
+    starts = [0.0, 1e-6, 1.6e-6, 2e-6, 3e-6]
+    table = {"time": time, "clk": clock(time, 4), "pwm": square(time, starts, [100e-9] * 5)}
+    clocked, stray = measure.clocked_pulses(read_table(write(tmp_path / "s.txt", table)), VDD)
+    assert len(clocked) == 4
+    assert [round(start * 1e6, 2) for start, _ in stray] == [1.6]
+
+
+def test_crossover_averages_before_the_flip(tmp_path):
+    time = np.linspace(0, 40e-6, 4001)
+    power = np.where(time < 20e-6, 1.1e-3, 2.0e-3)
+    energy = np.concatenate([[0], np.cumsum(power[:-1] * np.diff(time))])
+    seg = square(time, [30e-6], [20e-6])
+    read = read_table(write(tmp_path / "x.txt", {"time": time, "ein": energy, "seg": seg}))
+    got, flip = measure.crossover_power(read, VDD / 2, 5e-6, "seg")
+    assert flip == pytest.approx(30e-6, abs=6e-9)
+    assert got == pytest.approx(2.0e-3, rel=1e-3)
+    got, _ = measure.crossover_power(read, VDD / 2, 15e-6, "seg")
+    assert got == pytest.approx((5 * 1.1e-3 + 10 * 2.0e-3) / 15, rel=1e-2)
+
+
+def test_crossover_without_a_flip_fails(tmp_path):
+    time = np.linspace(0, 10e-6, 101)
+    read = read_table(write(tmp_path / "x.txt", {"time": time, "ein": time * 1e-3, "seg": np.zeros_like(time)}))
+    with pytest.raises(WaveError):
+        measure.crossover_power(read, VDD / 2, 5e-6, "seg")
+
+
+def test_release_skips_a_wrong_first_pulse(tmp_path):
+    time = np.linspace(0, 30e-6, 300001)
+    pd = VDD - square(time, [1e-6], [40e-6], high=VDD)
+    starts = [index * PERIOD + 0.5e-6 for index in range(7, 29)]
+    widths = [200e-9, 80e-9] + [39.06e-9] * (len(starts) - 2)
+    gate = VDD - square(time, starts, widths)
+    read = read_table(write(tmp_path / "r.txt", {"time": time, "pd": pd, "v(xdut.xstage.gate_p_small)": gate}))
+    ((delay, first, settled),) = measure.release_times(read, VDD)
+    assert delay == pytest.approx(starts[2] - 1e-6, abs=2e-9)
+    assert first == pytest.approx(200e-9, abs=1e-9)
+    assert settled == pytest.approx(39.06e-9, abs=1e-9)
+
+
+def test_ramp_check_counts_pulses_per_code(tmp_path):
+    time = np.linspace(0, 16e-6, 160001)
+    codes = [10] * 4 + [10, 10, 11, 11, 12, 12, 13, 13, 14, 14, 14, 14]
+    starts = [index * PERIOD for index in range(4, 16)]
+    widths = [codes[index] * measure.LSB_S for index in range(4, 16)]
+    drven = square(time, [3.5e-6], [20e-6])
+    done = square(time, [11.5e-6], [20e-6])
+    table = {"time": time, "clk": clock(time, 16), "v(xdut.xstage.gate_p_small)": VDD - square(time, starts, widths), "v(xdut.drv_en)": drven, "done": done,
+             **code_lines(time, codes)}
+    wrong, falls, cycles, _ = measure.ramp_check(read_table(write(tmp_path / "c.txt", table)), VDD, 2, 10, 14)
+    assert wrong == []
+    assert falls == 0
+    assert cycles == 8
+    wrong, _, _, _ = measure.ramp_check(read_table(write(tmp_path / "c.txt", table)), VDD, 1, 10, 14)
+    assert wrong == [10, 11, 12, 13]
+
+
+def test_missing_and_garbled_tables_fail(tmp_path, capsys):
+    with pytest.raises(WaveError):
+        read_table(tmp_path / "absent.txt")
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time ein\n0 0\n1e-6 nonsense\n")
+    with pytest.raises(WaveError):
+        read_table(bad)
+    short = tmp_path / "short.txt"
+    short.write_text("time ein\n0 0 0\n1e-6 1\n")
+    with pytest.raises(WaveError):
+        read_table(short)
+    assert measure.main(["dnl", str(bad), "--vdd", "1.8"]) == 1
+    assert "Error:" in capsys.readouterr().out
+
+
+def test_vector_names_are_shortened(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    read = read_table(write(tmp_path / "t.txt", {"time": time, "v(xdut.code3)": time, "i(vil)": time}))
+    assert set(read) == {"time", "code3", "il"}
+
+
+def test_a_missing_column_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    read = read_table(write(tmp_path / "t.txt", {"time": time, "ein": time}))
+    with pytest.raises(WaveError):
+        measure.efficiency(read, 0, 1e-6, 5e-6, 100e-6)
