@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit existed, in passes that each hunted one kind of fault: ordinary operation, limits and mode changes, and the budgets. A later pass simulated single devices and a stand-in stage, and a second reading of the plan added three cases (S1 to S3). Every fix below is in the design. The last column names the test or run in this project that covers the case and says where it stands. A run named here is a bench of ``signoff/divrise.toml`` or a test under ``tests/``.
+The plan was read against the specification before any circuit existed, in passes that each hunted one kind of fault: ordinary operation, limits and mode changes, and the budgets. A later pass simulated single devices and a stand-in stage, and a second reading of the plan added three cases (S1 to S3). Every fix below is in the design. The last column names the test or run in this project that covers the case and says where it stands, with the figures of the sign-off run of the first-cut commit on a fresh clone, from the schematic netlists. A run named here is a bench of ``signoff/divrise.toml`` or a test under ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -16,89 +16,89 @@ The plan was read against the specification before any circuit existed, in passe
      - DPWM bits drawn as single MIM instances of 2^k unit area keep the kit's edge term once, so bit 7 is short of 128 units. DNL reaches -2.7 LSB at the slow corners, and a single-instance reference capacitor leaves code 246 untripped.
      - Blocks DNL and the charge
      - Bit k is 2^k instances of one unit with 2^k unit switches, and the reference capacitor is 256 instances of the same unit.
-     - Bench ``dnl`` (row ``dpwm_dnl``, every corner, five mismatch samples), which also prints ``margin246_ns`` (row ``dnl_margin246``). STATE1
+     - Bench ``dnl`` (row ``dpwm_dnl``, every corner, five mismatch samples), which also prints ``margin246_ns`` (row ``dnl_margin246``). State: DNL 0.12 to 0.49 LSB with mismatch at tt, ss_cold and ss_hot, margin 44 to 102 ns. Open at ff_hot, where pulses end before the ramp reaches VREF.
    * - 2
      - The code changed on the rising CLK edge that also closes the DPWM's code latch, so the latch could take a mix of old and new bits (code 255 or 0 at the 127 to 128 step).
      - Blocks the windows and the rule that the code never skips or falls
      - Code and SEG_EN change on the falling edge, and the code latch is transparent only while the array is in reset.
-     - Bench ``charge``: rows ``charge_pulses_per_code`` and ``charge_width_falls``. STATE2
+     - Bench ``charge``: rows ``charge_pulses_per_code`` and ``charge_width_falls``. State: open. Three codes got a pulse too few and one width step fell, from pulses the DPWM skips (Design failures, "DPWM skips pulses at code 128").
    * - 3
      - An adc_bridge with its default band hands Icarus two rising edges for each clock edge, so the code would rise twice per cycle and the wake would run at half length.
      - Breaks verification
      - Every adc_bridge has in_low equal to in_high at VDD/2, and every dac_bridge drives the corner's VDD.
-     - Bench ``charge``: rows ``charge_pulses_per_code`` and ``charge_done_cycles`` (DONE at wake plus 236 N_ch cycles). STATE3
+     - Bench ``charge``: rows ``charge_pulses_per_code`` and ``charge_done_cycles`` (DONE at wake plus 236 N_ch cycles). State: DONE rose exactly 236 cycles after wake at N_ch = 1 (met). The pulse count per code is open, as for finding 2.
    * - 4
      - Crossover at 1.62 V with low MIM capacitance, and with mismatch at ff_hot. Pc moved with VDD times C_s, the sense V_DS is only about 15 mV, and a one-sided sensor missed the negative part of the current.
      - Blocks the crossover row
      - C_s is discharged to a buffered fraction of VDD, the loop offset is held by large input devices, and a standing bias with a matched sink makes the sensor two-sided.
-     - Bench ``crossover`` at code 128 with the inductor current negative in part of every cycle (row ``crossover``, every corner, five samples; ``il_min`` is printed). STATE4
+     - Bench ``crossover`` at code 128 with the inductor current negative in part of every cycle (row ``crossover``, every corner, five samples; ``il_min`` is printed). State: 1.04 to 1.56 mW over the corners with five mismatch samples each, with the current negative in part of every cycle. Open: two samples exceed 1.5 mW.
    * - 5
      - PD released after a PD that cut a code-200 pulse, and any release at ss_cold. The first pulse was 11 to 200 LSB long and the big segment latched on at code 10, while the release figure still read 8 us.
      - Blocks the release row and its verification
      - Bias, iref and phasegen start directly from PD. PD resets the array, clears the pulse latch, discharges the averager and precharges the iref hold node. The latch's S is released only at wake.
-     - Bench ``release`` counts only a pulse within 1 LSB of the settled code-10 width (row ``pd_release``). Bench ``release_cut`` cuts a code-200 pulse and releases again (row ``release_after_cut``). STATE5
+     - Bench ``release`` counts only a pulse within 1 LSB of the settled code-10 width (row ``pd_release``). Bench ``release_cut`` cuts a code-200 pulse and releases again (row ``release_after_cut``). State: release in 6.0 us at every corner, first pulse valid (met). The cut case runs at tt and ss_cold.
    * - 6
      - A co-simulated controller draws no supply current, so power-down current and control power would miss its cells.
      - Breaks verification
      - Both benches run the synthesised controller as kit-cell transistors.
-     - Benches ``pdcurrent`` (row ``pd_current``) and ``ctrlpower`` (row ``control_power``). STATE6
+     - Benches ``pdcurrent`` (row ``pd_current``) and ``ctrlpower`` (row ``control_power``). State: power-down current 0.22 uA at ff_hot with CLK running (met). Control power is in the results table of the README.
    * - 7
      - CLK stopped, or left running after DONE without PD. With the low side on the reservoir rings out through the inductor.
      - Degrades, outside the stage's rating
      - DONE turns both switches off after the last code has held for 64 cycles. The clock monitor turns the drivers off if CLK stops.
-     - Bench ``charge`` checks that both switches are off at its end (``high_gate_end``, ``low_gate_end``). The clock monitor is not built yet and is listed in ``signoff/pending``. STATE7
+     - Bench ``charge`` checks that both switches are off at its end (``high_gate_end``, ``low_gate_end``). The clock monitor is not built yet and is listed in ``signoff/pending``. State: both gates off at the end of the charge (met). The clock monitor is not built yet and is listed in ``signoff/pending``.
    * - 8
      - CI time. The planned windows and a swept crossover cost two to ten times the budget.
      - Breaks verification
      - Windows are preset at the first pulse and settle for three decay times, the crossover holds a code and ramps a bench load, and each bench was costed from a 20 us probe.
-     - CI wall time, printed at the end of ``.ci/run``. STATE8
+     - CI wall time, printed at the end of ``.ci/run``. State: open. CI takes about 90 minutes on 8 cores, over the 60-minute limit, and is listed in ``signoff/pending``.
    * - 9
      - pfet_01v8 at L = 0.15 um leaks about 42 nA/um at ff, 1.98 V, 85 C, so the 800 um high side alone would break the 2 uA power-down row.
      - Blocks the power-down row
      - Every PMOS that sees the full supply while off is pfet_01v8 at L = 0.18 um or pfet_01v8_hvt.
-     - Bench ``pdcurrent`` at ff_hot with the reservoir empty and full. STATE9
+     - Bench ``pdcurrent`` at ff_hot with the reservoir empty and full. State: 0.22 uA empty and 0.12 uA full at ff_hot (met).
    * - 10
      - Switch resistance was budgeted at 2 and 7 ohm, while the kit gives about 3.2 and 11.7 ohm.
      - Degrades margin
      - Budget corrected.
-     - Benches ``win64`` at ss_hot and ``charge``. STATE10
+     - Benches ``win64`` at ss_hot and ``charge``. State: the stage measures 13.8 ohm small and 3.7 ohm with both segments at tt, a little above the corrected budget, because the PMOS is at L = 0.18 um. win64 reached 78.4 % at ss_hot.
    * - 11
      - The switched-capacitor averager's output is a sawtooth whose peak, which xcomp sees, lies above the average by 1/(tau f).
      - Blocks the crossover row if not sized for
      - Pc is sized with the peak.
-     - Bench ``crossover``. STATE11
+     - Bench ``crossover``. State: sized with the peak. See finding 4 for the figures.
    * - 12
      - With no ramp current the array never trips, so a pulse never ends and the high side stays on.
      - Blocks the release row in that case
      - A pulse that has not tripped by the next rising CLK edge is ended there and the array reset.
-     - Bench ``release`` frees PD 5 ns after a rising CLK edge; bench ``dnl`` prints the code-246 margin. STATE12
+     - Bench ``release`` frees PD 5 ns after a rising CLK edge; bench ``dnl`` prints the code-246 margin. State: with PD freed 5 ns after a rising edge, the release is 6.0 us at every corner (met).
    * - 13
      - With one supply pin no bench can read the control power alone.
      - Breaks verification
      - PVDD and PVSS feed the stage and its drivers, VDD and VSS the rest.
-     - Bench ``ctrlpower``. STATE13
+     - Bench ``ctrlpower``. State: separate pins in the charger; the control power bench reads VDD alone.
    * - 14
      - At ss_cold, pfet_01v8's threshold near 1.1 V leaves an NMOS-input stage at VREF with a narrow PMOS mirror only 34 mV across its pair.
      - Degrades margin
      - Inputs at VREF use NMOS pairs with wide or lvt PMOS loads.
-     - Benches ``stability`` and ``startup`` at ss_cold. STATE14
+     - Benches ``stability`` and ``startup`` at ss_cold. State: phase margin at least 52 degrees at tt, ss_cold and ss_hot; bias start-up 0.47 to 0.56 us at every corner (met). The sensor loop has no crossing at -3 uA at ff_hot, which is open.
    * - 15
      - A charge started with the reservoir still charged pulls 61 to 106 mA back through the low side at code 10.
      - Degrades, outside the specification
      - The case is simulated and its peak current recorded. A start code taken from the reservoir voltage is later work.
-     - Bench ``release_cut`` prints ``peak_reverse_a`` after its second release. STATE15
+     - Bench ``release_cut`` prints ``peak_reverse_a`` after its second release. State: ``peak_reverse_a`` is printed by the cut case.
    * - S1
      - The crossover formula assumes the pulse's whole charge is on C_avg before C_s shares it. With phases that are plain CLK halves this fails above about code 128, and at ss with high MIM capacitance Pc reaches about 1.51 mW at code 230.
      - Blocks the crossover row at high codes
      - C_s shares with C_avg in a short phase at the rising CLK edge, after the pulse has ended at every code.
-     - Benches ``crossover80`` and ``crossover230`` (rows ``crossover_code80`` and ``crossover_code230``, every corner). STATES1
+     - Benches ``crossover80`` and ``crossover230`` (rows ``crossover_code80`` and ``crossover_code230``, every corner). State: met at code 80 at every corner (1.06 to 1.48 mW). Open at code 230, where the segment did not flip within the ramp at tt and ss_cold.
    * - S2
      - A clock left running in power-down switches the clock tree and the controller's flip-flops, which uses up the 0.2 uA left in the power-down budget.
      - Blocks the power-down row
      - CLK is gated by PD at the macro's input, ahead of the controller and phasegen.
-     - Bench ``pdcurrent`` runs CLK at 1 MHz with the reservoir empty and full. STATES2
+     - Bench ``pdcurrent`` runs CLK at 1 MHz with the reservoir empty and full. State: met, 0.22 uA at ff_hot with CLK at 1 MHz.
    * - S3
      - With the small segment alone the tank is overdamped, with a slow time constant of about 72 us. A window that opens after 54 us still carries 47 % of the preset error, and efficiency can read about five points high.
      - Breaks verification of win64
      - The window benches preset the reservoir to the duty measured on the PWM line at that corner, run the tracking current through the inductor until the first pulse, and settle for more than three slow time constants. The 0.3-point shift check runs at every corner.
-     - Benches ``win16`` and ``win64`` print ``shift_pts`` (rows ``win16_shift`` and ``win64_shift``, every corner). STATES3
+     - Benches ``win16`` and ``win64`` print ``shift_pts`` (rows ``win16_shift`` and ``win64_shift``, every corner). State: shift 0.10 and 0.06 points (N_ch = 16) at ss_cold and ss_hot; open elsewhere, where skipped DPWM pulses disturb one window and not the other.

@@ -42,3 +42,7 @@ DPWM ramp stalled for tens of nanoseconds under trapezoidal integration
 Top-plate switching of the DPWM array
    Cause: switching each bit's top plates onto the ramp through transmission gates, tried to avoid floating bottom plates, added each gate's junctions to every selected unit. The gain rose by about 10 %, and codes above about 220 no longer tripped within the period.
    Fix: the array was returned to bottom-plate switching, whose offset from the off units is linear in the code.
+
+DPWM skips pulses at code 128 (open)
+   Cause: not found yet. In the N_ch = 16 window bench at tt, two of the sixteen code-128 pulses were missing (the rising CLK edge at 107.5 us and at 111.5 us set no pulse), and the inductor current swung to -5.7 mA, which spoils the window's efficiency. Code 128 trips about 4 ns after the falling CLK edge, where the pulse flip-flop's master opens, so the trip's clear and the master's opening overlap. Whether the skip is a real race or a latch upset of the trapezoidal method at the 2 ns step has not been settled; the DNL bench, which runs with gear integration, shows no skipped code at 128 at tt.
+   Fix: open. It is listed in ``signoff/pending`` against the rows it spoils.
