@@ -36,12 +36,12 @@ The plan was read against the specification before any circuit existed, in passe
      - PD released after a PD that cut a code-200 pulse, and any release at ss_cold. The first pulse was 11 to 200 LSB long and the big segment latched on at code 10, while the release figure still read 8 us.
      - Blocks the release row and its verification
      - Bias, iref and phasegen start directly from PD. PD resets the array, clears the pulse latch, discharges the averager and precharges the iref hold node. The latch's S is released only at wake.
-     - Bench ``release`` counts only a pulse within 1 LSB of the settled code-10 width (row ``pd_release``). Bench ``release_cut`` cuts a code-200 pulse and releases again (row ``release_after_cut``). State: release in 6.0 us at every corner, first pulse valid (met). The cut case runs at tt and ss_cold.
+     - Bench ``release`` counts only a pulse within 1 LSB of the settled code-10 width (row ``pd_release``). Bench ``release_cut`` cuts a code-200 pulse and releases again (row ``release_after_cut``). State: release in 6.0 us at every corner, first pulse valid (met). After a cut code-200 pulse, 6.0 us at tt and ss_cold (met).
    * - 6
      - A co-simulated controller draws no supply current, so power-down current and control power would miss its cells.
      - Breaks verification
      - Both benches run the synthesised controller as kit-cell transistors.
-     - Benches ``pdcurrent`` (row ``pd_current``) and ``ctrlpower`` (row ``control_power``). State: power-down current 0.22 uA at ff_hot with CLK running (met). Control power is in the results table of the README.
+     - Benches ``pdcurrent`` (row ``pd_current``) and ``ctrlpower`` (row ``control_power``). State: power-down current 0.22 uA at ff_hot with CLK running (met), control power 59.6 uW at tt (met).
    * - 7
      - CLK stopped, or left running after DONE without PD. With the low side on the reservoir rings out through the inductor.
      - Degrades, outside the stage's rating
@@ -86,7 +86,7 @@ The plan was read against the specification before any circuit existed, in passe
      - A charge started with the reservoir still charged pulls 61 to 106 mA back through the low side at code 10.
      - Degrades, outside the specification
      - The case is simulated and its peak current recorded. A start code taken from the reservoir voltage is later work.
-     - Bench ``release_cut`` prints ``peak_reverse_a`` after its second release. State: ``peak_reverse_a`` is printed by the cut case.
+     - Bench ``release_cut`` prints ``peak_reverse_a`` after its second release. State: the cut case's restart drew a reverse peak of 31 mA at tt and 39 mA at ss_cold through the low side.
    * - S1
      - The crossover formula assumes the pulse's whole charge is on C_avg before C_s shares it. With phases that are plain CLK halves this fails above about code 128, and at ss with high MIM capacitance Pc reaches about 1.51 mW at code 230.
      - Blocks the crossover row at high codes
