@@ -46,3 +46,19 @@ Top-plate switching of the DPWM array
 DPWM skips pulses at code 128 (open)
    Cause: not found yet. In the N_ch = 16 window bench at tt, two of the sixteen code-128 pulses were missing (the rising CLK edge at 107.5 us and at 111.5 us set no pulse), and the inductor current swung to -5.7 mA, which spoils the window's efficiency. Code 128 trips about 4 ns after the falling CLK edge, where the pulse flip-flop's master opens, so the trip's clear and the master's opening overlap. Whether the skip is a real race or a latch upset of the trapezoidal method at the 2 ns step has not been settled; the DNL bench, which runs with gear integration, shows no skipped code at 128 at tt.
    Fix: open. It is listed in ``signoff/pending`` against the rows it spoils.
+
+Crossover reads high codes low (open)
+   Cause: the sensor's output at zero sense current carries about +0.14 uA that flows only while the high side is on, so it grows with the duty, and charge that arrives during the share window is split and partly lost. At code 230 the segment did not flip within the bench's ramp to 1.8 mW at tt, ss_cold and ff_hot.
+   Fix: open. A cascode on the input pair's drains, or a trimmed extra sink, is the first thing to try. Listed in ``signoff/pending``.
+
+Crossover above 1.5 mW in two mismatch samples (open)
+   Cause: the chopper covers the input pair only, not the sense FET, its replica chain or the bias sinks. The output offset is about 1 mV at SNS for one sigma (tt_mm, 30 sensors), against a three-sigma target of 0.7 mV.
+   Fix: open. Listed in ``signoff/pending``.
+
+Big segment enabled during start-up (open)
+   Cause: from its discharged start the averager overshoots to about 1.6 V for roughly 15 us after the first pulses, and the segment latch is released at wake, 6 us after PD. At ff_hot in the N_ch = 64 run the big segment switched on 12 us after release.
+   Fix: open. Holding the latch's set input until the averager has settled, or starting the averager from V_r, are the candidates. Listed in ``signoff/pending``.
+
+Sign-off run time
+   Cause: the N_ch = 64 window runs 584 us at each corner, because three slow time constants of the overdamped tank take up to 327 us at ss_hot, and the DNL bench needs gear integration for 24 runs of 248 us. The first whole sign-off run took about 116 minutes on 8 cores.
+   Fix: open. The N_ch = 64 bench is stopped at 40 minutes, which bounds CI near 95 minutes but leaves that row without a figure in CI. Listed in ``signoff/pending``.
