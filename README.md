@@ -46,7 +46,7 @@ The code rises by exactly one after N_ch complete cycles. Once the input power s
 
 ## Results
 
-The figures below come from `signoff run signoff/divrise.toml` on a fresh clone of the first-cut commit (23 December 2026), every block simulated from its schematic with estimated wire loads. The reset test's figure comes from `signoff sim signoff/divrise.toml reset` on the commit that added it. A range is the spread over the five mismatch samples. Every row that is missed, or that gave no figure, stands in `signoff/pending` with its reason.
+The figures below come from `signoff run signoff/divrise.toml` on a fresh clone of the first-cut commit eaab162 (23 December 2026), every block simulated from its schematic with estimated wire loads. The reset test's figure comes from `signoff sim signoff/divrise.toml reset` on the commit that added it. A range is the spread over the five mismatch samples. Every row that is missed, or that gave no figure, stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
