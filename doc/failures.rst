@@ -44,7 +44,7 @@ Top-plate switching of the DPWM array
    Fix: the array was returned to bottom-plate switching, whose offset from the off units is linear in the code.
 
 DPWM skips pulses at code 128 (open)
-   Cause: not found yet. In the N_ch = 16 window bench at tt, two of the sixteen code-128 pulses were missing (the rising CLK edge at 107.5 us and at 111.5 us set no pulse), and the inductor current swung to -5.7 mA, which spoils the window's efficiency. Code 128 trips about 4 ns after the falling CLK edge, where the pulse flip-flop's master opens, so the trip's clear and the master's opening overlap. Whether the skip is a real race or a latch upset of the trapezoidal method at the 2 ns step has not been settled; the DNL bench, which runs with gear integration, shows no skipped code at 128 at tt.
+   Cause: not found yet. In the N_ch = 16 window bench at tt, two of the sixteen code-128 pulses were missing (the rising CLK edge at 107.5 us and at 111.5 us set no pulse), and the inductor current swung to -5.7 mA, which spoils the window's efficiency. Code 128 trips about 4 ns after the falling CLK edge, where the pulse flip-flop's master opens, so the trip's clear and the master's opening overlap. Whether the skip is a real race or a latch upset of the trapezoidal method at the 2 ns step has not been settled; the DNL bench, which runs with gear integration, shows no skipped code at 128 at tt. The DPWM alone with the code held at 128, under the trapezoidal method at the same 2 ns step, gave all 38 of 38 pulses with the trip 3.9 ns after the falling edge, so the skip needs something of the whole charger, such as its clock buffer's edges or supply and reference disturbance from the stage, to tip the race.
    Fix: open. It is listed in ``signoff/pending`` against the rows it spoils.
 
 Crossover reads high codes low (open)
