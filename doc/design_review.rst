@@ -21,7 +21,7 @@ The plan was read against the specification before any circuit existed, in passe
      - The code changed on the rising CLK edge that also closes the DPWM's code latch, so the latch could take a mix of old and new bits (code 255 or 0 at the 127 to 128 step).
      - Blocks the windows and the rule that the code never skips or falls
      - Code and SEG_EN change on the falling edge, and the code latch is transparent only while the array is in reset.
-     - Bench ``charge``: rows ``charge_pulses_per_code`` and ``charge_width_falls``. State: open. Three codes got a pulse too few and one width step fell, from pulses the DPWM skips (Design failures, "DPWM skips pulses at code 128").
+     - Bench ``charge``: rows ``charge_pulses_per_code`` and ``charge_width_falls``. State: open. Codes 30 and 38 got two pulses and code 211 none, and one width step fell, from stray and skipped DPWM pulses (Design failures, "DPWM skips pulses at code 128").
    * - 3
      - An adc_bridge with its default band hands Icarus two rising edges for each clock edge, so the code would rise twice per cycle and the wake would run at half length.
      - Breaks verification
