@@ -1,10 +1,11 @@
 # Divrise build
 
 PYTHON ?= python3
+PDK_ROOT ?= $(error PDK_ROOT must name the folder that holds sky130A)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 START_CODES := 80 122 128 230
 RTL := rtl/controller.sv rtl/controller_cosim.sv
-KIT_LIB := /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: all rtl gatelevel tables charge test clean
 .SECONDARY:
@@ -31,7 +32,7 @@ gatelevel: build/controller_gl_10.sp build/controller_gl_128.sp
 
 build/controller_gl_%.json: rtl/controller.sv scripts/synth.ys
 	@mkdir -p build
-	TMPDIR=/tmp yosys -q -l build/synth_$*.log -p "read_slang rtl/controller.sv --top controller -G START_CODE=$*; hierarchy -top controller; script scripts/synth.ys; write_verilog -noattr build/controller_gl_$*.v; write_json $@"
+	TMPDIR=/tmp yosys -q -l build/synth_$*.log -p "read_slang rtl/controller.sv --top controller -G START_CODE=$*; hierarchy -top controller; script scripts/synth.ys; dfflibmap -liberty $(KIT_LIB); abc -liberty $(KIT_LIB); setundef -zero; hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; opt_clean -purge; stat -liberty $(KIT_LIB); write_verilog -noattr build/controller_gl_$*.v; write_json $@"
 
 build/controller_gl_%.sp: build/controller_gl_%.json scripts/gl2spice.py
 	$(PYTHON) scripts/gl2spice.py $< $@

@@ -1,6 +1,6 @@
 * Whole charge at N_ch = 1 from PD release
 .param vdd=1.8 vref=1.145
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/charger.sp
 .include ../spice/controller_cosim.sp
 .include board.sp

@@ -1,6 +1,6 @@
 * Crossover input power at code 80
 .param vdd=1.8 vref=1.145 code=80
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/charger.sp
 .include ../build/controller_cosim_80.sp
 .include crossover_setup.sp

@@ -1,6 +1,6 @@
 * Control power at code 128 and N_ch = 16
 .param vdd=1.8 vref=1.145
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/charger.sp
 .include ../build/controller_gl_128.sp
 .include board.sp

@@ -1,6 +1,6 @@
 * DPWM linearity
 .param vdd=1.8 vref=1.145
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias.sp
 .include ../spice/phasegen.sp
 .include ../spice/iref.sp

@@ -1,6 +1,6 @@
 * Power stage overlap and dead time
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/stage.sp
 
 * Supply

@@ -2,8 +2,8 @@
 .param vdd=1.8
 .param code=128
 .param pstart=0.2m pstop=2.4m tsettle=15u tramp=100u
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/sensor.sp
 .include ../spice/xcomp.sp
 

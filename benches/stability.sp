@@ -1,7 +1,7 @@
 * Loop stability of every feedback amplifier
 .param vdd=1.8 vref=1.145
 .param cunit=15.1f fclk=1meg
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/iref.sp
 .include ../spice/sensor.sp
 

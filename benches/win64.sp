@@ -1,6 +1,6 @@
 * Efficiency window at N_ch = 64 from code 128
 .param vdd=1.8 vref=1.145
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/charger.sp
 .include ../build/controller_cosim_122.sp
 .include board.sp

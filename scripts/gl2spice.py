@@ -3,11 +3,12 @@
 
 import argparse
 import json
+import os
 import re
 import sys
 from pathlib import Path
 
-KIT_SPICE = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+KIT_SPICE = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
 # Ports of the subcircuit, in the order the charger instantiates it
