@@ -23,6 +23,9 @@ cseg seg 0 10f
 * empty reservoir at the start
 .ic v(vc)=0 v(vout)=0
 
+* KLU is the faster solver for the whole charger. The gate-level benches run without it.
+.options klu
+
 .control
 tran 2n 312u
 let ein = integ(v(pvdd)*i(vipvdd) + v(vdd)*i(vivdd))

@@ -5,10 +5,9 @@
 .include ../build/controller_gl_128.sp
 .include board.sp
 
-* preset to tracking at code 128 just before the first pulse
-.param itrack={5e-6*vdd*1e6/(256*16)} rpreset=15.75 tpreset=7.45u
-.include preset.sp
-.ic v(vc)={128/256*vdd-itrack*rpreset} v(vout)={128/256*vdd-itrack*rpreset} v(duty)={128/256*vdd}
+* tracking preset at code 128
+.param code=128 nch=16 segments=2
+.include tracking.sp
 
 * power-down released at 1.2 us, N_ch = 16
 vpd pd_source 0 pwl(0 {vdd} 1.2u {vdd} 1.202u 0)

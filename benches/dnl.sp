@@ -2,7 +2,6 @@
 .param vdd=1.8 vref=1.145
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias.sp
-.include ../spice/phasegen.sp
 .include ../spice/iref.sp
 .include ../spice/dpwm.sp
 
@@ -50,18 +49,17 @@ xcodebuf7 code7_in 0 0 vdd vdd code7 sky130_fd_sc_hd__buf_1
 
 * Blocks
 xbias vdd 0 pd ibs ibx ibd ibr bias
-xphase vdd 0 clk pd ph1 ph1b ph2 ph2b phasegen
-xiref vdd 0 pd ph1 ph1b ph2 ph2b vref ibr vbp iref
-xdpwm vdd 0 clk pd code0 code1 code2 code3 code4 code5 code6 code7 vref vbp ibd pwm dpwm
+xiref vdd 0 pd vref ibr vbp os kon iref
+xdpwm vdd 0 clk pd code0 code1 code2 code3 code4 code5 code6 code7 vref vbp ibd pwm os kon dpwm
 
 * Loads: the unused bias outputs and the stage's PWM buffer
 xload_ibs ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_ibx ibx ibx 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpwmbuf pwm 0 0 vdd vdd pwm_load sky130_fd_sc_hd__buf_4
 
-* Gear integration keeps trapezoidal ringing off the array's high-impedance nodes, which at 4 ns steps stalled
-* the ramp in some cycles, and the charge tolerance is cut so that the latches' femtofarad nodes are watched.
-.options method=gear chgtol=1e-16
+* KLU is the faster solver for the two capacitor arrays. The default integration method holds the widths now that
+* no latch depends on the falling CLK edge.
+.options klu
 .tran 1n 247.6u 0 4n
 
 .control

@@ -17,6 +17,9 @@ cdone done 0 10f
 cseg seg 0 10f
 .ic v(vc)=0 v(vout)=0
 
+* KLU is the faster solver for the whole charger. The gate-level benches run without it.
+.options klu
+
 .control
 tran 2n 26u
 set wr_singlescale

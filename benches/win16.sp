@@ -2,15 +2,12 @@
 .param vdd=1.8 vref=1.145
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/charger.sp
-.include ../build/controller_cosim_122.sp
+.include ../build/controller_cosim_126.sp
 .include board.sp
 
-* preset to tracking at 7.45 us, just before the first pulse at code 122
-* Six codes of 16 cycles settle the preset error over more than three decay times of 2L/R, which with both
-* segments' R_on of 3.3 to 4.9 ohm, the DCR and the ESR is 20 to 27 us.
-.param itrack={5e-6*vdd*1e6/(256*16)} rpreset=15.75 tpreset=7.45u
-.include preset.sp
-.ic v(vc)={122/256*vdd-itrack*rpreset} v(vout)={122/256*vdd-itrack*rpreset} v(duty)={122/256*vdd}
+* tracking preset at code 126, two codes of settle before the window opens at code 128
+.param code=126 nch=16 segments=2
+.include tracking.sp
 
 * power-down released at 1.2 us, N_ch = 16
 vpd pd_source 0 pwl(0 {vdd} 1.2u {vdd} 1.202u 0)
@@ -27,15 +24,18 @@ xdut pvdd 0 vdd 0 clk vref pd n0 n1 n2 n3 n4 n5 n6 sw done seg charger
 cdone done 0 10f
 cseg seg 0 10f
 
+* KLU is the faster solver for the whole charger. The gate-level benches run without it.
+.options klu
+
 .control
-tran 2n 184u
+tran 2n 121u
 let ein = integ(v(pvdd)*i(vipvdd) + v(vdd)*i(vivdd))
 set wr_singlescale
 set wr_vecnames
 wrdata win16.txt v(clk) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(vc) i(vil) ein
 
 * segment state when the window opens, and the ripple the window sees
-meas tran seg_window find v(seg) at=103u
-meas tran il_window avg i(vil) from=103.5u to=167.5u
+meas tran seg_window find v(seg) at=39u
+meas tran il_window avg i(vil) from=39.5u to=103.5u
 .endc
 .end

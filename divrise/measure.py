@@ -38,6 +38,13 @@ def efficiency(table, start, end, capacitance, inductance):
     return 100.0 * stored / drawn
 
 
+def staircase_settle(table, start, end, steps, vdd):
+    """Reservoir rise over a window against steps ideal LSB steps of vdd/256, in per cent (0 when settled)."""
+    time = column(table, "time")
+    voltage = sample(time, column(table, "vc"), [start, end])
+    return 100.0 * (voltage[1] - voltage[0]) / (steps * vdd / 256) - 100.0
+
+
 def dnl(widths, gaps=0):
     """Worst |DNL| in LSB of {code: width} over steps between consecutive codes, with the LSB from the end points.
 
@@ -83,8 +90,12 @@ def clocked_pulses(table, vdd, signal="pwm", window=20e-9):
     return clocked, stray
 
 
-def ramp_widths_by_code(table, vdd, vref):
-    """{code: [widths]} from each clocked rising PWM edge to the ramp's crossing of vref in that pulse."""
+def ramp_widths_by_code(table, vdd, vref, first=0, last=255):
+    """{code: [widths]} from each clocked rising PWM edge to the ramp's crossing of vref, codes first to last.
+
+    The rising PWM edge and the ramp's release come from one logic node, so their time-step error cancels, and
+    the linear ramp interpolates exactly, while the falling PWM edge moves with the time step.
+    """
     time, ramp = column(table, "time"), column(table, "ramp")
     found, _ = clocked_pulses(table, vdd)
     crossings_up = crossings(time, ramp, vref)
@@ -92,11 +103,23 @@ def ramp_widths_by_code(table, vdd, vref):
     codes = codes_at(table, starts, vdd / 2)
     result = {}
     for (start, end), code in zip(found, codes):
+        if not first <= code <= last:
+            continue
         inside = crossings_up[(crossings_up > start) & (crossings_up < end + 20e-9)]
         if not len(inside):
             raise WaveError(f"the ramp never reaches VREF in the pulse at {start * 1e6:.3f} us")
         result.setdefault(int(code), []).append(inside[0] - start)
     return result
+
+
+def duty_errors(table, vdd, codes, period=1e-6):
+    """{code: mean PWM pulse width less code/256 of the period, in LSB} for each of codes."""
+    by_code, _ = widths_by_code(table, vdd)
+    lsb = period / 256
+    missing = [code for code in codes if code not in by_code]
+    if missing:
+        raise WaveError(f"no pulse at code {missing[0]}")
+    return {code: float(np.mean(by_code[code])) / lsb - code for code in codes}
 
 
 def crossover_power(table, flip_level, window, signal="req"):
@@ -139,10 +162,28 @@ def release_times(table, vdd, lsb=LSB_S, settle_pulses=8, last_only=False):
     return results
 
 
+def miscounted_codes(table, vdd, steps, first, last):
+    """(codes of first to last - 1 whose high-side pulse count is not steps, {code: [widths]})."""
+    by_code, _ = widths_by_code(table, vdd, "gate_p_small", active_high=False)
+    return [code for code in range(first, last) if len(by_code.get(code, [])) != steps], by_code
+
+
+def missing_clocked(table, vdd, start, end):
+    """Rising CLK edges between start and end that start no PWM pulse, and the PWM pulses that start there."""
+    time = column(table, "time")
+    edges = crossings(time, column(table, "clk"), vdd / 2)
+    edges = edges[(edges > start) & (edges < end)]
+    if not len(edges):
+        raise WaveError("no rising CLK edge in the range")
+    clocked, _ = clocked_pulses(table, vdd)
+    starts = np.array([begin for begin, _ in clocked])
+    missing = [edge for edge in edges if not np.any((starts > edge - 1e-12) & (starts < edge + 20e-9))]
+    return missing, [(begin, finish) for begin, finish in clocked if start < begin < end]
+
+
 def ramp_check(table, vdd, steps, first=10, last=246):
     """(codes whose pulse count is not steps, codes whose mean width falls, DONE's cycle count from wake)."""
-    by_code, _ = widths_by_code(table, vdd, "gate_p_small", active_high=False)
-    wrong = [code for code in range(first, last) if len(by_code.get(code, [])) != steps]
+    wrong, by_code = miscounted_codes(table, vdd, steps, first, last)
     means = [float(np.mean(by_code[code])) for code in range(first, last + 1) if code in by_code]
     falls = sum(later <= earlier for earlier, later in zip(means, means[1:]))
     time = column(table, "time")
@@ -157,7 +198,7 @@ def ramp_check(table, vdd, steps, first=10, last=246):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m divrise.measure")
-    parser.add_argument("figure", choices=["window", "dnl", "crossover", "release", "charge"])
+    parser.add_argument("figure", choices=["window", "dnl", "crossover", "release", "charge", "pulses", "clocked"])
     parser.add_argument("table")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--vref", type=float, default=1.145, help="dnl: the comparator's threshold")
@@ -171,6 +212,9 @@ def main(argv=None):
     parser.add_argument("--window", type=float, default=10e-6, help="crossover: averaging time before the flip")
     parser.add_argument("--signal", default="req", help="crossover: the column that flips")
     parser.add_argument("--last-release", action="store_true", help="release: report the last release alone")
+    parser.add_argument("--start", type=float, default=0.0, help="clocked: first time of the range, s")
+    parser.add_argument("--end", type=float, default=1.0, help="clocked: last time of the range, s")
+    parser.add_argument("--cut", type=float, help="clocked: a time inside the cycle whose ramp is cut, s")
     arguments = parser.parse_args(argv)
 
     try:
@@ -184,9 +228,9 @@ def main(argv=None):
             print(f"eff_pct = {first:.4f}")
             print(f"eff_later_pct = {later:.4f}")
             print(f"shift_pts = {abs(later - first):.4f}")
+            print(f"settle_pct = {staircase_settle(table, start, end, arguments.steps, arguments.vdd):.3f}")
         elif arguments.figure == "dnl":
-            by_code = ramp_widths_by_code(table, arguments.vdd, arguments.vref)
-            edges, _ = widths_by_code(table, arguments.vdd)
+            by_code = ramp_widths_by_code(table, arguments.vdd, arguments.vref, arguments.first, arguments.last)
             _, stray = clocked_pulses(table, arguments.vdd)
             print(f"stray_pulses = {len(stray)}" + "".join(f"   (at {start * 1e6:.3f} us)" for start, _ in stray[:3]))
             missing = [code for code in range(arguments.first, arguments.last + 1) if code not in by_code]
@@ -198,10 +242,8 @@ def main(argv=None):
             print(f"dnl_lsb = {worst:.4f}")
             print(f"dnl_worst_code = {where}")
             print(f"lsb_ns = {lsb * 1e9:.4f}")
-            print(f"offset_lsb = {widths[arguments.first] / lsb - arguments.first:.3f}")
-            delays = [float(np.median(edges[code])) - widths[code] for code in widths]
-            print(f"trip_delay_ns = {np.median(delays) * 1e9:.3f}")
-            print(f"trip_delay_spread_ns = {(max(delays) - min(delays)) * 1e9:.3f}")
+            for code, error in duty_errors(table, arguments.vdd, (arguments.first, 128, arguments.last)).items():
+                print(f"duty_error{code}_lsb = {error:.3f}")
         elif arguments.figure == "crossover":
             power, flip = crossover_power(table, arguments.vdd / 2, arguments.window, arguments.signal)
             print(f"pin_mw = {power * 1e3:.4f}")
@@ -219,6 +261,23 @@ def main(argv=None):
             print(f"done_cycles = {cycles}")
             print(f"done_cycle_error = {cycles - (arguments.last - arguments.first) * arguments.nch}")
             print(f"vc_done_pct = {100 * vc / (arguments.last / 256 * arguments.vdd):.3f}")
+        elif arguments.figure == "pulses":
+            wrong, by_code = miscounted_codes(table, arguments.vdd, arguments.nch, arguments.first, arguments.last + 1)
+            print(f"bad_codes = {len(wrong)}" + "".join(f"   (code {code}: {len(by_code.get(code, []))} pulses)" for code in wrong[:3]))
+        elif arguments.figure == "clocked":
+            missing, found = missing_clocked(table, arguments.vdd, arguments.start, arguments.end)
+            _, stray = clocked_pulses(table, arguments.vdd)
+            print(f"missing_pulses = {len(missing)}" + "".join(f"   (edge at {edge * 1e6:.3f} us)" for edge in missing[:3]))
+            print(f"stray_pulses = {len(stray)}")
+            if arguments.cut is not None:
+                cut = [(begin, finish) for begin, finish in found if begin <= arguments.cut < finish]
+                if not cut:
+                    raise WaveError("no pulse spans the cut time")
+                after = [(begin, finish) for begin, finish in found if begin > cut[0][1]]
+                if not after:
+                    raise WaveError("no pulse follows the cut pulse")
+                print(f"cut_width_ns = {(cut[0][1] - cut[0][0]) * 1e9:.2f}")
+                print(f"next_width_ns = {(after[0][1] - after[0][0]) * 1e9:.2f}")
     except WaveError as error:
         print(f"Error: {error}")
         return 1

@@ -215,3 +215,47 @@ def test_a_missing_column_fails(tmp_path):
     read = read_table(write(tmp_path / "t.txt", {"time": time, "ein": time}))
     with pytest.raises(WaveError):
         measure.efficiency(read, 0, 1e-6, 5e-6, 100e-6)
+
+
+@pytest.mark.parametrize("errors", [(2.0, -1.0), (-1.0, 2.0)])
+def test_duty_errors_known_answer(tmp_path, errors):
+    time = np.linspace(0, 2e-6, 40001)
+    codes = [128, 246]
+    widths = [(code + error) * measure.LSB_S for code, error in zip(codes, errors)]
+    table = {"time": time, "clk": clock(time, 2), "pwm": square(time, [0.0, PERIOD], widths),
+             **code_lines(time, codes)}
+    found = measure.duty_errors(read_table(write(tmp_path / "e.txt", table)), VDD, codes)
+    for code, error in zip(codes, errors):
+        assert found[code] == pytest.approx(error, abs=0.02)
+    with pytest.raises(WaveError):
+        measure.duty_errors(read_table(write(tmp_path / "m.txt", table)), VDD, [10])
+
+
+@pytest.mark.parametrize("rise_lsb, expected", [(4.0, 0.0), (4.2, 5.0), (3.8, -5.0)])
+def test_staircase_settle_known_answer(tmp_path, rise_lsb, expected):
+    time = np.linspace(0, 64e-6, 6401)
+    vc = 0.9 + rise_lsb * VDD / 256 * time / time[-1]
+    table = read_table(write(tmp_path / "v.txt", {"time": time, "vc": vc}))
+    assert measure.staircase_settle(table, 0.0, 64e-6, 4, VDD) == pytest.approx(expected, abs=0.01)
+
+
+def test_miscounted_codes_finds_a_missing_and_an_extra_pulse(tmp_path):
+    time = np.linspace(0, 6e-6, 60001)
+    codes = [127, 127, 128, 129, 129, 129]
+    gate = VDD - square(time, [index * PERIOD for index in range(6)], [code * measure.LSB_S for code in codes])
+    table = read_table(write(tmp_path / "g.txt", {"time": time, "gate_p_small": gate, **code_lines(time, codes)}))
+    wrong, by_code = measure.miscounted_codes(table, VDD, 2, 127, 130)
+    assert wrong == [128, 129]
+    assert len(by_code[129]) == 3
+
+
+def test_missing_clocked_finds_the_skipped_edge(tmp_path):
+    time = np.linspace(0, 5e-6, 50001)
+    starts = [0.0, 1e-6, 3e-6, 4e-6]
+    widths = [500e-9, 995e-9, 500e-9, 500e-9]
+    table = read_table(write(tmp_path / "c.txt", {"time": time, "clk": clock(time, 5), "pwm": square(time, starts, widths)}))
+    missing, found = measure.missing_clocked(table, VDD, 0.5e-6, 4.5e-6)
+    assert [round(edge * 1e6, 2) for edge in missing] == [2.0]
+    assert len(found) == 3
+    with pytest.raises(WaveError):
+        measure.missing_clocked(table, VDD, 4.6e-6, 4.9e-6)

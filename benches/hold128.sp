@@ -1,0 +1,30 @@
+* Whole charger holding codes 127, 128 and 129, pulses counted
+.param vdd=1.8 vref=1.145
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/charger.sp
+.include ../build/controller_cosim_127.sp
+.include board.sp
+
+* tracking preset at code 127
+.param code=127 nch=16 segments=2
+.include tracking.sp
+
+* power-down released at 1.2 us, N_ch = 16, so codes 127 to 129 take 48 cycles from 7.5 us
+vpd pd_source 0 pwl(0 {vdd} 1.2u {vdd} 1.202u 0)
+rpd pd_source pd 50
+rn0 n0 0 1k
+rn4 n4 vdd 1k
+xdut pvdd 0 vdd 0 clk vref pd n0 n0 n0 n0 n4 n0 n0 sw done seg charger
+cdone done 0 10f
+cseg seg 0 10f
+
+* KLU is the faster solver for the whole charger. The gate-level benches run without it.
+.options klu
+
+.control
+tran 2n 57u
+set wr_singlescale
+set wr_vecnames
+wrdata hold.txt v(xdut.xstage.gate_p_small) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7)
+.endc
+.end
