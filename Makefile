@@ -7,10 +7,10 @@ START_CODES := 80 122 128 230
 RTL := rtl/controller.sv rtl/controller_cosim.sv
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all rtl gatelevel tables charge test clean
+.PHONY: all rtl gatelevel tables layout charge test clean
 .SECONDARY:
 
-all: rtl gatelevel tables
+all: rtl gatelevel tables layout
 
 # co-simulated controller, one build for each start code
 rtl: build/controller_cosim $(foreach code,$(START_CODES),build/controller_cosim_$(code) build/controller_cosim_$(code).sp)
@@ -43,6 +43,12 @@ tables: build/tables/done
 build/tables/done: scripts/tables.py
 	$(PYTHON) scripts/tables.py --out build/tables
 	touch $@
+
+# drawn power stage
+layout: build/layout/stage.gds
+
+build/layout/stage.gds: layout/stage.py spice/stage.sp
+	$(PYTHON) layout/stage.py --schematic spice/stage.sp --out $@
 
 # main job: a whole charge at the typical corner
 charge: rtl

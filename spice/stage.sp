@@ -91,30 +91,7 @@ xlow_big SW gate_n_big PVSS PVSS sky130_fd_pr__nfet_01v8 w=232 l=0.15 nf=58 ad=3
 * Sense PMOS
 xsense SNS gate_p_small PVDD PVDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the small PMOS, N_s = 220
 
-* Wire-load estimates
-* Straps and gate lines run the length of the 40-unit array, about 400 um at 0.15 fF/um plus fringe. PVSS is the reference here, so the PVSS strap's own capacitance does not appear.
-cw_sw SW PVSS 0.5p $ SW strap and route to the pad, about 0.5 pF
-cw_pvdd PVDD PVSS 0.5p $ PVDD strap over the array, about 0.5 pF
-cw_gate_p_small gate_p_small PVSS 60f $ gate line over 11 units, about 60 fF
-cw_gate_p_big gate_p_big PVSS 80f $ gate line over 29 units, about 80 fF
-cw_gate_n_small gate_n_small PVSS 60f $ gate line over 11 units, about 60 fF
-cw_gate_n_big gate_n_big PVSS 80f $ gate line over 29 units, about 80 fF
-cw_n_off n_off PVSS 30f $ feedback sensed at the far end of the array, about 30 fF
-cw_p_off_b p_off_b PVSS 30f $ feedback sensed at the far end of the array, about 30 fF
-cw_sns SNS PVSS 20f $ sense drain route, about 20 fF
-cw_pwm PWM PVSS 10f $ input route, about 10 fF
-cw_seg SEG PVSS 10f $ input route, about 10 fF
-cw_en EN PVSS 10f $ input route, about 10 fF
-cw_p_small_mid p_small_mid PVSS 15f $ driver-to-array route, about 15 fF
-cw_p_big_mid p_big_mid PVSS 20f $ driver-to-array route, about 20 fF
-cw_n_small_mid n_small_mid PVSS 15f $ driver-to-array route, about 15 fF
-cw_n_big_mid n_big_mid PVSS 20f $ driver-to-array route, about 20 fF
-cw_seg_on seg_on PVSS 5f $ local logic, about 5 fF
-cw_seg_on_b seg_on_b PVSS 5f $ local logic, about 5 fF
-cw_en_b en_b PVSS 5f $ local logic, about 5 fF
-cw_p_small_req_b p_small_req_b PVSS 5f $ local logic, about 5 fF
-cw_p_big_req_b p_big_req_b PVSS 5f $ local logic, about 5 fF
-cw_n_small_req n_small_req PVSS 5f $ local logic, about 5 fF
-cw_n_big_req n_big_req PVSS 5f $ local logic, about 5 fF
+* Wire loads
+* The stage is drawn, so its wire capacitance comes from the extracted layout and none is estimated here.
 
 .ends stage
