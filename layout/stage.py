@@ -184,11 +184,9 @@ def read_schematic(path):
     return devices
 
 
-# Transistor with vertical fingers: regions alternate source and drain
-def draw_mos(draw, left, y0, finger_width, length, nets, direction, reach, gate_pad_y=None):
-    """Draws len(nets) - 1 fingers from left; diffusion from y0 upward (direction +1) or downward (-1).
-    reach maps a net to the y its met1 strip runs to, or None for the strip alone. Returns region centres
-    and the gate contact position."""
+# Transistor with vertical fingers between the regions of nets
+# The diffusion grows from y0 in the given direction. reach gives the y to which a net's met1 strips run.
+def draw_mos(draw, left, y0, finger_width, length, nets, direction, reach):
     y1 = y0 + direction * finger_width
     regions = []
     x = left
@@ -217,7 +215,7 @@ def unit_order():
     return left + ["sense"] + right
 
 
-def build(schematic, out_path):
+def build(schematic):
     devices = read_schematic(schematic)
     draw = Drawing("stage")
 
@@ -294,14 +292,6 @@ def build(schematic, out_path):
     def bus_u(half, size, which):
         base = half["g0"] if which == "gate" else half["m0"]
         return base + (0.25 if size == "small" else 1.05)
-
-    bus_net = {}
-    for sign in (1, -1):
-        half = halves[sign]
-        side = "p" if half["kind"] == "p" else "n"
-        for size in ("small", "big"):
-            bus_net[(sign, "gate", size)] = f"gate_{side}_{size}"
-            bus_net[(sign, "mid", size)] = f"{side}_{size}_mid"
 
     # SW rail and strap
     draw.rail_stack(array_left, array_right, -1.0, 1.0, strap=(-STRAP / 2, STRAP / 2))
@@ -560,7 +550,7 @@ def main():
     args = parser.parse_args()
 
     print(f"drawing the stage from {args.schematic}")
-    draw = build(args.schematic, args.out)
+    draw = build(args.schematic)
     library = gdstk.Library("divrise", unit=1e-6, precision=5e-9)
     library.add(draw.cell)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
