@@ -58,10 +58,95 @@ um at ff_hot, higher than at tt (3995 ohm um) and higher than at L = 0.18 um
 (3584 ohm um). This looks like a model binning effect and is a further reason
 not to use it.
 
+Layout
+------
+
+The stage and its drivers are drawn by layout/stage.py, which reads the
+devices from spice/stage.sp and writes build/layout/stage.gds. You build it
+with ``make layout`` and check it with ``signoff run signoff/stage.toml --only
+drc,lvs``. ``signoff extract signoff/stage.toml stage`` writes the extracted
+netlist that the benches simulate.
+
+.. image:: stage_layout.png
+
+The layout is 244.6 um by 37.0 um. The local logic sits on the left and the
+unit array on the right, with the SW rail along the middle of the array. Each
+of the 40 columns holds one PMOS unit above the SW rail, one NMOS unit below
+it and the last driver inverter of each unit beyond its supply rail. The
+source fingers of each switch run to the inner rail (PVDD above, PVSS below),
+the drain fingers to the SW rail, and the driver output reaches the switch gate
+in li under the inner rail. Four met2 gate buses tie the units of each gate
+together, and four met2 buses carry the middle inverters' outputs from the
+logic to every unit.
+
+  Unit part            Fingers  W per finger (um)  L (um)
+  PMOS switch          4        5.0                0.18
+  NMOS switch          2        4.0                0.15
+  gate_p_small driver  2 + 2    2.18 P, 1.09 N     0.18, 0.15
+  gate_p_big driver    2 + 2    1.655 P, 0.83 N    0.18, 0.15
+  gate_n_small driver  2 + 2    0.91 P, 0.455 N    0.18, 0.15
+  gate_n_big driver    2 + 1    0.69 P, 0.69 N     0.18, 0.15
+
+The driver slices are the schematic's last inverters divided by 11 or 29 and
+rounded to the 5 nm grid, so their totals differ from the schematic by at most
+0.3 %. LVS merges the parallel fingers and compares the totals.
+
+The row is 20 units, the sense column and 19 units. The small units stand 3, 7,
+11, 15 and 19 columns from the sense column on each side, and the sense column
+holds the eleventh small unit, so the small units have their centroid at the
+sense finger. Because 29 is odd the big units cannot mirror, and their centroid
+lies 0.69 of a column (2.2 um) to the left.
+
+The sense PMOS is a 1 um finger at L = 0.18 um, drawn in the row of the small
+PMOS units right of the middle small unit, between two dummy fingers. The left
+dummy's gate is tied to PVDD and the right one's to SNS, each through its own
+diffusion, so LVS drops both. The SNS drain leaves on met2 over the switch
+fingers.
+
+PVDD, PVSS and SW run along the array as met3 straps 8 um wide over their met1
+rails. At 41 mA average and the kit's 6.8 mA/um for met3 at 90 C they need 6.0
+um. The outer rails carry only driver current and have 3 um straps, which met4
+ties join to the inner straps of the same supply every fifth column. Every port
+is labelled on metal in the top cell (PVDD, PVSS and SW on met3, PWM, SEG, EN
+and SNS on met2).
+
+The logic devices stand in two rows, NMOS under the top PVSS rail and PMOS over
+the bottom PVDD rail, at disjoint places along the block. Every terminal drops
+in met1 to a met2 track of its own net in the channel between the rows, and
+met1 jogs carry the gate and middle nets on to the array's buses.
+
+Extracted results
+-----------------
+
+The extracted netlist has 612 MOS devices, the dummies included, and 1.57 pF
+of wiring capacitance. The largest loads are 837 fF on PVDD and 819 fF on PVSS
+(mostly to each other and to SW), 273 fF on SW, 156 fF on gate_p_big and 101
+fF on gate_p_small.
+
+benches/stage16.sp runs the extracted stage alone with both segments on. A
+bench source steps the PWM through kit buffers from code 122, 16 cycles a
+code, into the bench inductor and reservoir preset to tracking. After six
+codes (96 us, more than three decay times 2L/R) the window runs from the
+rising edge of code 128 to that of code 132. Efficiency is the change of
+capacitor energy at the inner node plus the change of inductor energy, over
+the energy drawn from PVDD. The input cells have their own supply.
+
+  Corner   eff_pct  Input power  Reservoir at the window start
+  tt       96.17    2.05 mW      0.876 V
+  ss_cold  95.75    1.60 mW      0.785 V
+  ss_hot   95.52    1.60 mW      0.785 V
+  ff_hot   96.10    2.50 mW      0.965 V
+
+Each corner takes about 6 minutes of one core. With the extracted stage in
+place of the schematic, benches/overlap.sp at tt gives overlap_ns of 0,
+dead_rise_ns of 1.33, dead_fall_ns of 1.82, an SW pulse of 38.2 ns and an SW
+gap of 30.1 ns, and takes 87 s.
+
 Results
 -------
 
-These are schematic figures with estimated wire loads. R_on is measured at
+These are schematic figures with the estimated wire loads that the schematic
+carried before the stage was drawn. R_on is measured at
 5 mA with static inputs. R_on at D = 0.5 is the mean of the PMOS and NMOS
 values. Gate energy is the charge drawn per cycle by the drivers from PVDD
 times PVDD, at 1 MHz and D = 0.5 with the bench inductor and reservoir. It
@@ -108,13 +193,19 @@ step it takes 0.21 s per microsecond, and the dead times move by less than
 0.1 ns. The deck as a whole, with model loading, takes 12 to 16 s at each
 corner. scripts/tables.py takes about 100 s on one core.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 tests/faults/no_interlock.patch makes both high-side request gates take EN
 where they take n_off. The bench then reports overlap_ns of 2.92 at tt, 2.15 at
 ss_cold, 2.99 at ss_hot and 2.53 at ff_hot, with a negative dead_rise_ns. It
 was checked with patch -p1 --dry-run on a copy of the tree.
+
+tests/faults/sense_length.patch draws the sense finger and its dummies at the
+driver NMOS length of 0.15 um. LVS then reports xsense at L = 0.15 um against
+0.18 um in the schematic, and DRC finds poly and met1 spacing errors at the
+sense strip. This was checked on a patched copy of the tree with ``make
+layout`` and ``signoff run signoff/stage.toml --only drc,lvs``.
 
 Open points
 -----------
@@ -144,5 +235,5 @@ passive corners are nominal. The stage contains no kit resistors or
 capacitors, and the wire loads are plain capacitors that do not change with
 corner.
 
-Not run: mismatch, the extracted stage, signoff sim (no configuration exists
-yet), and corners other than the four of the specification.
+Not run: mismatch, the extracted stage in the charger benches other than
+overlap, and corners other than the four of the specification.
