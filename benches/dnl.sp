@@ -49,17 +49,17 @@ xcodebuf7 code7_in 0 0 vdd vdd code7 sky130_fd_sc_hd__buf_1
 
 * Blocks
 xbias vdd 0 pd ibs ibx ibd ibr bias
-xiref vdd 0 pd vref ibr vbp os kon iref
-xdpwm vdd 0 clk pd code0 code1 code2 code3 code4 code5 code6 code7 vref vbp ibd pwm os kon dpwm
+xiref vdd 0 pd clk vref ibr vbp os zr iref
+xdpwm vdd 0 clk pd code0 code1 code2 code3 code4 code5 code6 code7 vref vbp ibd pwm os zr dpwm
 
 * Loads: the unused bias outputs and the stage's PWM buffer
 xload_ibs ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_ibx ibx ibx 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpwmbuf pwm 0 0 vdd vdd pwm_load sky130_fd_sc_hd__buf_4
 
-* KLU is the faster solver for the two capacitor arrays. The default integration method holds the widths now that
-* no latch depends on the falling CLK edge.
-.options klu
+* Gear integration, because the trapezoidal method at 4 ns steps still gives an early trip in some cycles (a ramp
+* that reaches VREF 16 ns after its release). KLU is the faster solver for the two capacitor arrays.
+.options klu method=gear
 .tran 1n 247.6u 0 4n
 
 .control

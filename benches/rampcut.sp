@@ -39,13 +39,15 @@ vpass pass 0 pwl(0 1 14.39u 1 14.392u 0 15.6u 0 15.602u 1)
 
 * blocks
 xbias vdd 0 pd ibs ibx ibd ibr bias
-xiref vdd 0 pd vref ibr vbp os kon iref
-xdpwm vdd 0 clk pd code_low code_low code_low code_low code_low code_low code_low code7 vref vbpd ibd pwm os kon dpwm
+xiref vdd 0 pd clk vref ibr vbp os zr iref
+xdpwm vdd 0 clk pd code_low code_low code_low code_low code_low code_low code_low code7 vref vbpd ibd pwm os zr dpwm
 xload_ibs ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_ibx ibx ibx 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpwmbuf pwm 0 0 vdd vdd pwm_load sky130_fd_sc_hd__buf_4
 
-.options klu
+* Gear integration, because the trapezoidal method at 4 ns steps still gives an early trip in some cycles (a ramp
+* that reaches VREF 16 ns after its release). KLU is the faster solver for the two capacitor arrays.
+.options klu method=gear
 .tran 1n 20u 0 4n
 
 .control

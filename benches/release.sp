@@ -17,8 +17,10 @@ cdone done 0 10f
 cseg seg 0 10f
 .ic v(vc)=0 v(vout)=0
 
-* KLU is the faster solver for the whole charger. The gate-level benches run without it.
-.options klu
+* Gear integration, because the trapezoidal method rings on the DPWM's switched nodes, where it took twice the
+* Newton iterations and gave early trips. KLU is the faster solver for the whole charger, but not for the
+* gate-level benches, which run without it.
+.options klu method=gear
 
 .control
 tran 2n 26u

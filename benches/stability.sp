@@ -1,8 +1,9 @@
 * Loop stability of every feedback amplifier
 .param vdd=1.8 vref=1.145
-.param cunit=15.1f fclk=1meg
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/bias.sp
 .include ../spice/iref.sp
+.include ../spice/dpwm.sp
 .include ../spice/sensor.sp
 
 * supply with a 50 mohm lead, reference from 50 ohm, bias currents from 100 Mohm sources
@@ -17,18 +18,24 @@ rbr vdd ibr 100meg
 ibs vdd ibs dc 2u
 rbs vdd ibs 100meg
 
-* ramp reference loop
-* The switched C_ref is replaced by its average resistance and half its capacitance, a plain resistor so that it
-* stays at 1/(C_ref f) at every corner. Sampling at 2 MHz adds about 14 degrees of lag at the crossover, which
-* this continuous model leaves out.
-rsc hold 0 {1/(256*cunit*fclk)}
-csc hold 0 {128*cunit}
-xramp ramp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-vramp ramp 0 0.6
-xiref vdd 0 pd vref ibr vbp hold sense iref_core
-lbreak_iref hold sense 1meg
-cbreak_iref sense inject_iref 1
-vinject_iref inject_iref 0 dc 0 ac 0
+* ramp reference loop, stepped in a transient
+* The loop corrects VBP once every two cycles from a sampled phase error, so its margin is read from the decay of a
+* step in the code-246 width: a bench capacitor puts about 0.2 pC onto VBP at 30.2 us, a 3 % step in the ramp current.
+vpd_ramp pd_ramp_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+rpd_ramp pd_ramp_source pd_ramp 50
+vclk_ramp clk_ramp_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk_ramp clk_ramp_source clk_ramp_in 50
+xclkbuf clk_ramp_in 0 0 vdd vdd clk_ramp sky130_fd_sc_hd__buf_1
+xcodehigh vdd 0 0 vdd vdd code_high sky130_fd_sc_hd__buf_1
+xcodelow 0 0 0 vdd vdd code_low sky130_fd_sc_hd__buf_1
+xbias vdd 0 pd_ramp ibs_ramp ibx_ramp ibd ibr_ramp bias
+xiref_loop vdd 0 pd_ramp clk_ramp vref ibr_ramp vbp os zr iref
+xdpwm vdd 0 clk_ramp pd_ramp code_low code_high code_high code_low code_high code_high code_high code_high vref vbp ibd pwm_ramp os zr dpwm
+xload_ibs ibs_ramp ibs_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_ibx ibx_ramp ibx_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpwmbuf pwm_ramp 0 0 vdd vdd pwm_load sky130_fd_sc_hd__buf_4
+vstep step 0 pwl(0 0 30.2u 0 30.202u 0.2)
+cstep step vbp 1p
 
 * sensor common-gate loop, high side held on with SW below PVDD by the drop under test
 vsw sw 0 {vdd-0.026}
@@ -43,23 +50,7 @@ cbreak_sensor m3g inject_sensor 1
 vinject_sensor inject_sensor 0 dc 0 ac 0
 
 .control
-* ramp reference loop at its operating point
-alter vinject_iref acmag = 1
-op
-ac dec 40 10 100meg
-let gain_db = db(-v(hold)/v(sense))
-let phase_deg = 180*cph(-v(hold)/v(sense))/pi
-meas ac ugf_iref when gain_db=0 fall=1
-meas ac phase_iref find phase_deg when gain_db=0 fall=1
-let pm_iref = 180 + phase_iref
-if pm_iref > 180
-  let pm_iref = pm_iref - 360
-end
-echo "ramp reference loop: unity gain at $&ugf_iref Hz"
-echo "pm_deg = $&pm_iref"
-
 * sensor loop at three sense currents, from -4 uA through 22 uA
-alter vinject_iref acmag = 0
 alter vinject_sensor acmag = 1
 foreach drop -0.016 0.026 0.09
   let level = @vsupply[dc] - $drop
@@ -77,5 +68,13 @@ foreach drop -0.016 0.026 0.09
   echo "sensor loop at a drop of $drop V: unity gain at $&ugf_sensor Hz"
   echo "pm_deg = $&pm_sensor"
 end
+
+* ramp reference step, read by the post script
+set wr_singlescale
+set wr_vecnames
+* gear, as in the DNL bench
+option method=gear
+tran 1n 60u 0 4n
+wrdata step.txt v(clk_ramp) v(pwm_ramp)
 .endc
 .end

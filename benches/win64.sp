@@ -24,8 +24,10 @@ xdut pvdd 0 vdd 0 clk vref pd n0 n1 n2 n3 n4 n5 n6 sw done seg charger
 cdone done 0 10f
 cseg seg 0 10f
 
-* KLU is the faster solver for the whole charger. The gate-level benches run without it.
-.options klu
+* Gear integration, because the trapezoidal method rings on the DPWM's switched nodes, where it took twice the
+* Newton iterations and gave early trips. KLU is the faster solver for the whole charger, but not for the
+* gate-level benches, which run without it.
+.options klu method=gear
 
 .control
 tran 2n 329u

@@ -106,9 +106,18 @@ def ramp_widths_by_code(table, vdd, vref, first=0, last=255):
         if not first <= code <= last:
             continue
         inside = crossings_up[(crossings_up > start) & (crossings_up < end + 20e-9)]
-        if not len(inside):
+        if len(inside):
+            result.setdefault(int(code), []).append(inside[0] - start)
+            continue
+
+        # Extrapolate the linear ramp from its last two points, where a long step and the reset both fall
+        # between two saved points and the crossing itself was never saved
+        window = np.nonzero((time > start) & (time < end + 20e-9))[0]
+        peak = window[np.argmax(ramp[window])] if len(window) else 0
+        if len(window) < 3 or peak == window[0] or ramp[peak] < 0.8 * vref or ramp[peak] <= ramp[peak - 1]:
             raise WaveError(f"the ramp never reaches VREF in the pulse at {start * 1e6:.3f} us")
-        result.setdefault(int(code), []).append(inside[0] - start)
+        slope = (ramp[peak] - ramp[peak - 1]) / (time[peak] - time[peak - 1])
+        result.setdefault(int(code), []).append(time[peak] + (vref - ramp[peak]) / slope - start)
     return result
 
 
@@ -196,9 +205,44 @@ def ramp_check(table, vdd, steps, first=10, last=246):
     return wrong, falls, cycles, done[0]
 
 
+def loop_step(time, pwm, level, step, settle=6e-6, cycles_per_update=2):
+    """(gain per update, phase margin in degrees, first error) of a sampled first-order loop after a step at step.
+
+    Pulse widths after the step, averaged over each update's cycles, decay as e(k+1) = (1 - gain) e(k). The loop
+    L(z) = gain / (z - 1) crosses unity where 2 sin(wT/2) = gain, so its margin is 90 degrees less asin(gain / 2).
+    """
+    found = pulses(time, pwm, level)
+    starts = np.array([start for start, _ in found])
+    widths = np.array([end - start for start, end in found])
+    final = widths[starts > time[-1] - settle]
+    if len(final) < 3 or not np.any(starts > step):
+        raise WaveError("too few pulses after the step to read the loop")
+    noise = max(float(np.std(final)), 1e-12)
+    after = widths[starts > step]
+    count = len(after) // cycles_per_update
+    means = after[:count * cycles_per_update].reshape(count, cycles_per_update).mean(axis=1)
+    errors = means - float(np.median(final))
+    # Successive differences decay by the same ratio and carry no error from a final value not yet reached
+    steps = np.diff(means)
+    if count < 4 or abs(steps[0]) < 10 * noise:
+        raise WaveError("the step does not stand out of the width noise")
+    used = [steps[0]]
+    for change in steps[1:]:
+        if abs(change) < max(4 * noise, 0.1 * abs(steps[0])):
+            break
+        used.append(change)
+    if len(used) < 3:
+        raise WaveError("the step decays within three updates, too fast to read a ratio")
+    ratio = float(np.median([later / earlier for earlier, later in zip(used, used[1:])]))
+    gain = 1.0 - ratio
+    if not 0.0 < gain < 2.0:
+        raise WaveError(f"the loop does not settle (error ratio {ratio:.3f} per update)")
+    return gain, 90.0 - np.degrees(np.arcsin(gain / 2)), float(errors[0])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m divrise.measure")
-    parser.add_argument("figure", choices=["window", "dnl", "crossover", "release", "charge", "pulses", "clocked"])
+    parser.add_argument("figure", choices=["window", "dnl", "crossover", "release", "charge", "pulses", "clocked", "loop"])
     parser.add_argument("table")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--vref", type=float, default=1.145, help="dnl: the comparator's threshold")
@@ -215,6 +259,8 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.0, help="clocked: first time of the range, s")
     parser.add_argument("--end", type=float, default=1.0, help="clocked: last time of the range, s")
     parser.add_argument("--cut", type=float, help="clocked: a time inside the cycle whose ramp is cut, s")
+    parser.add_argument("--step", type=float, help="loop: time of the step, s")
+    parser.add_argument("--pulse", default="pwm", help="loop: the column that carries the pulses")
     arguments = parser.parse_args(argv)
 
     try:
@@ -278,6 +324,13 @@ def main(argv=None):
                     raise WaveError("no pulse follows the cut pulse")
                 print(f"cut_width_ns = {(cut[0][1] - cut[0][0]) * 1e9:.2f}")
                 print(f"next_width_ns = {(after[0][1] - after[0][0]) * 1e9:.2f}")
+        elif arguments.figure == "loop":
+            if arguments.step is None:
+                raise WaveError("the loop figure needs --step")
+            gain, margin, first = loop_step(column(table, "time"), column(table, arguments.pulse), arguments.vdd / 2, arguments.step)
+            print(f"ramp_loop_gain = {gain:.4f}")
+            print(f"ramp_step_ns = {first * 1e9:.3f}")
+            print(f"pm_deg = {margin:.2f}")
     except WaveError as error:
         print(f"Error: {error}")
         return 1

@@ -53,8 +53,8 @@ xbias VDD VSS pd_a ib_sns ib_xc ib_dp ib_ir bias
 xphase VDD VSS clk_a pd_a ph1 ph1b ph2 ph2b phasegen
 
 * pulse width modulator
-xiref VDD VSS pd_a VREF ib_ir vbp os kon iref
-xdpwm VDD VSS clk_a pd_a code0 code1 code2 code3 code4 code5 code6 code7 VREF vbp ib_dp pwm os kon dpwm
+xiref VDD VSS pd_a clk_a VREF ib_ir vbp os zr iref
+xdpwm VDD VSS clk_a pd_a code0 code1 code2 code3 code4 code5 code6 code7 VREF vbp ib_dp pwm os zr dpwm
 xbpwm pwm VSS VSS VDD VDD pwm_s sky130_fd_sc_hd__buf_4
 xbpwms pwm VSS VSS VDD VDD pwm_n sky130_fd_sc_hd__buf_1
 

@@ -259,3 +259,42 @@ def test_missing_clocked_finds_the_skipped_edge(tmp_path):
     assert len(found) == 3
     with pytest.raises(WaveError):
         measure.missing_clocked(table, VDD, 4.6e-6, 4.9e-6)
+
+
+def loop_table(time, ratio, first=30e-9, step=10.5e-6):
+    """Code-246 pulses whose width error decays by ratio every two cycles after step."""
+    starts, widths = [], []
+    for index in range(40):
+        start = index * PERIOD + 5e-9
+        update = (index - 11) // 2
+        error = first * ratio ** update if start > step else 0.0
+        starts.append(start)
+        widths.append(961e-9 + error + (0.2e-9 if index % 2 else -0.2e-9))
+    return square(time, starts, widths)
+
+
+@pytest.mark.parametrize("ratio, gain", [(0.8, 0.2), (-0.5, 1.5)])
+def test_loop_step_known_answer(ratio, gain):
+    time = np.linspace(0, 40e-6, 400001)
+    found, margin, first = measure.loop_step(time, loop_table(time, ratio), VDD / 2, 10.5e-6)
+    assert found == pytest.approx(gain, abs=0.01)
+    assert margin == pytest.approx(90 - np.degrees(np.arcsin(gain / 2)), abs=0.5)
+    assert first == pytest.approx(30e-9, rel=0.1)
+
+
+def test_loop_step_without_decay_fails():
+    time = np.linspace(0, 40e-6, 400001)
+    with pytest.raises(WaveError):
+        measure.loop_step(time, loop_table(time, 1.0), VDD / 2, 10.5e-6)
+    with pytest.raises(WaveError):
+        measure.loop_step(time, loop_table(time, 0.8, first=0.0), VDD / 2, 10.5e-6)
+
+
+def test_ramp_widths_extrapolate_a_crossing_between_saved_points(tmp_path):
+    time = np.concatenate([np.linspace(0, 60e-9, 61), np.linspace(75e-9, 1e-6, 926)])
+    width = 50 * measure.LSB_S
+    ramp = np.where(time < 5e-9 + width - 10e-9, 1.145 * np.clip(time - 5e-9, 0, None) / width, 0.0)
+    table = {"time": time, "clk": clock(time, 1), "pwm": square(time, [5e-9], [width]), "ramp": ramp,
+             **code_lines(time, [50])}
+    by_code = measure.ramp_widths_by_code(read_table(write(tmp_path / "x.txt", table)), VDD, 1.145)
+    assert by_code[50][0] == pytest.approx(width - EDGE / 2, abs=0.3e-9)
