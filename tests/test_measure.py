@@ -215,3 +215,145 @@ def test_a_missing_column_fails(tmp_path):
     read = read_table(write(tmp_path / "t.txt", {"time": time, "ein": time}))
     with pytest.raises(WaveError):
         measure.efficiency(read, 0, 1e-6, 5e-6, 100e-6)
+
+
+def run_main(capsys, arguments):
+    """Figures that main() prints, by name, and its exit status."""
+    status = measure.main(arguments)
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = float(value.split()[0])
+    return status, figures
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.5), (-0.5, 0.3), (0.5, -0.3), (-0.3, 0.5)])
+def test_dnl_takes_the_largest_magnitude_of_one_sided_steps(first, second):
+    lsb = 3.9e-9
+    widths = {code: code * lsb + 8e-9 for code in range(10, 247)}
+    for code in widths:
+        widths[code] += first * lsb * (code >= 100) + second * lsb * (code >= 180)
+    scale = lsb + (first + second) * lsb / 236
+    expected = {100: (1 + first) * lsb / scale - 1, 180: (1 + second) * lsb / scale - 1}
+    where = 100 if abs(first) > abs(second) else 180
+    worst, found_where, found_lsb = measure.dnl(widths)
+    assert found_where == where
+    assert worst == pytest.approx(abs(expected[where]), abs=1e-9)
+    assert found_lsb == pytest.approx(scale, rel=1e-9)
+
+
+def charge_table(time, done_at, widths_by_cycle=None):
+    """A short ramp from code 10 to 14 at N_ch = 2, the wake at 3.5 us and DONE at done_at."""
+    codes = [10] * 4 + [10, 10, 11, 11, 12, 12, 13, 13, 14, 14, 14, 14]
+    starts = [index * PERIOD for index in range(4, 16)]
+    widths = widths_by_cycle or [codes[index] * measure.LSB_S for index in range(4, 16)]
+    return {"time": time, "clk": clock(time, 16), "v(xdut.xstage.gate_p_small)": VDD - square(time, starts, widths),
+            "v(xdut.drv_en)": square(time, [3.5e-6], [20e-6]), "done": square(time, [done_at], [20e-6]),
+            **code_lines(time, codes)}
+
+
+def test_done_cycles_count_falling_clock_edges(tmp_path):
+    time = np.linspace(0, 16e-6, 160001)
+    # DONE 20 ns after the rising edge at 11 us: seven falling edges (4.5 to 10.5 us) but eight rising ones lie between
+    read = read_table(write(tmp_path / "c.txt", charge_table(time, 11.02e-6)))
+    _, _, cycles, done = measure.ramp_check(read, VDD, 2, 10, 14)
+    assert cycles == 7
+    assert done == pytest.approx(11.02e-6 + EDGE / 2, abs=2e-9)
+
+
+def test_a_falling_mean_width_is_counted(tmp_path):
+    time = np.linspace(0, 16e-6, 160001)
+    codes = [10, 10, 11, 11, 12, 12, 13, 13, 14, 14, 14, 14]
+    # code 12 gets 10.5 LSB pulses, below code 11's mean of 11 LSB
+    widths = [(10.5 if code == 12 else code) * measure.LSB_S for code in codes]
+    read = read_table(write(tmp_path / "c.txt", charge_table(time, 11.5e-6, widths)))
+    wrong, falls, cycles, _ = measure.ramp_check(read, VDD, 2, 10, 14)
+    assert wrong == []
+    assert falls == 1
+    assert cycles == 8
+
+
+def two_release_table(time):
+    """PD released at 1 us and again at 16 us; the first valid pulse follows 5.5 us and 6.5 us later."""
+    pd = VDD - square(time, [1e-6, 16e-6], [14.2e-6, 30e-6], high=VDD)
+    first = [6.5e-6 + index * PERIOD for index in range(9)]
+    second = [21.5e-6 + index * PERIOD for index in range(11)]
+    widths = [39.06e-9] * 9 + [200e-9] + [39.06e-9] * 10
+    gate = VDD - square(time, first + second, widths)
+    return {"time": time, "pd": pd, "v(xdut.xstage.gate_p_small)": gate}
+
+
+def test_the_last_release_is_the_later_one(tmp_path):
+    time = np.linspace(0, 33e-6, 330001)
+    read = read_table(write(tmp_path / "r.txt", two_release_table(time)))
+    ((delay, first, _),) = measure.release_times(read, VDD, last_only=True)
+    assert delay == pytest.approx(6.5e-6, abs=2e-9)
+    assert first == pytest.approx(200e-9, abs=1e-9)
+    both = measure.release_times(read, VDD)
+    assert [round(delay * 1e6, 3) for delay, _, _ in both] == [5.5, 6.5]
+
+
+def test_an_early_flip_fails(tmp_path):
+    time = np.linspace(0, 40e-6, 4001)
+    energy = 1.5e-3 * time
+    for flip, passes in ((4e-6, False), (12e-6, True)):
+        seg = square(time, [flip], [20e-6])
+        read = read_table(write(tmp_path / "x.txt", {"time": time, "ein": energy, "seg": seg}))
+        if passes:
+            assert measure.crossover_power(read, VDD / 2, 10e-6, "seg")[0] == pytest.approx(1.5e-3, rel=1e-6)
+        else:
+            with pytest.raises(WaveError, match="before a whole averaging window"):
+                measure.crossover_power(read, VDD / 2, 10e-6, "seg")
+
+
+def window_table(time):
+    """Codes 127 to 134 at two cycles a code, with the reservoir, inductor current and energy drawn all linear in time."""
+    codes = [127, 127, 128, 128, 129, 129, 130, 130, 131, 131, 132, 132, 133, 133, 134]
+    return {"time": time, "clk": clock(time, 15), **code_lines(time, codes), "v(vc)": 0.9 + 4e3 * time,
+            "i(vil)": 2e-3 + 50 * time, "ein": 1.2e-3 * time}
+
+
+def window_efficiency(start, end):
+    def stored(moment):
+        return 0.5 * 5e-6 * (0.9 + 4e3 * moment) ** 2 + 0.5 * 100e-6 * (2e-3 + 50 * moment) ** 2
+    return 100 * (stored(end) - stored(start)) / (1.2e-3 * (end - start))
+
+
+def test_main_window_figures(tmp_path, capsys):
+    time = np.linspace(0, 15e-6, 15001)
+    path = write(tmp_path / "win.txt", window_table(time))
+    status, figures = run_main(capsys, ["window", str(path), "--vdd", str(VDD), "--code", "128", "--steps", "4"])
+    assert status == 0
+    # code 128 first meets the rising edge at 2 us and code 132 at 10 us, codes 129 and 133 at 4 us and 12 us
+    first = window_efficiency(2e-6 + EDGE / 2, 10e-6 + EDGE / 2)
+    later = window_efficiency(4e-6 + EDGE / 2, 12e-6 + EDGE / 2)
+    assert figures["eff_pct"] == pytest.approx(first, abs=1e-4)
+    assert figures["eff_later_pct"] == pytest.approx(later, abs=1e-4)
+    assert figures["shift_pts"] == pytest.approx(abs(later - first), abs=2e-4)
+    assert abs(later - first) > 1
+
+
+def test_main_charge_figures(tmp_path, capsys):
+    time = np.linspace(0, 16e-6, 160001)
+    table = charge_table(time, 11.5e-6)
+    table["v(vc)"] = 8e3 * time
+    path = write(tmp_path / "charge.txt", table)
+    status, figures = run_main(capsys, ["charge", str(path), "--vdd", str(VDD), "--nch", "2", "--first", "10", "--last", "14"])
+    assert status == 0
+    assert figures["bad_codes"] == 0
+    assert figures["width_falls"] == 0
+    assert figures["done_cycles"] == 8
+    assert figures["done_cycle_error"] == 0
+    # DONE crosses half supply at 11.5005 us, where the reservoir holds 8e3 V/s times that
+    expected = 100 * 8e3 * (11.5e-6 + EDGE / 2) / (14 / 256 * VDD)
+    assert figures["vc_done_pct"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_main_release_reports_the_last_release(tmp_path, capsys):
+    time = np.linspace(0, 33e-6, 330001)
+    path = write(tmp_path / "release.txt", two_release_table(time))
+    status, figures = run_main(capsys, ["release", str(path), "--vdd", str(VDD), "--last-release"])
+    assert status == 0
+    assert figures["t_us"] == pytest.approx(6.5, abs=1e-3)
+    assert figures["first_width_ns"] == pytest.approx(200, abs=1)
