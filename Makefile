@@ -3,7 +3,7 @@
 PYTHON ?= python3
 PDK_ROOT ?= $(error PDK_ROOT must name the folder that holds sky130A)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-START_CODES := 80 122 128 230
+START_CODES := 80 122 128 200 230
 RTL := rtl/controller.sv rtl/controller_cosim.sv
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 

@@ -7,6 +7,7 @@
 .include iref.sp
 .include bias.sp
 .include phasegen.sp
+.include clkmon.sp
 
 .subckt charger PVDD PVSS VDD VSS CLK VREF PD NCH0 NCH1 NCH2 NCH3 NCH4 NCH5 NCH6 SW DONE SEG
 
@@ -39,7 +40,8 @@ xbc5 code_c5 VSS VSS VDD VDD code5 sky130_fd_sc_hd__buf_1
 xbc6 code_c6 VSS VSS VDD VDD code6 sky130_fd_sc_hd__buf_1
 xbc7 code_c7 VSS VSS VDD VDD code7 sky130_fd_sc_hd__buf_1
 * PD gates the driver enable directly, so the switches open before the controller has reset.
-xben pd_b drven_c VSS VSS VDD VDD drv_en sky130_fd_sc_hd__and2b_2
+* The clock monitor gates it too, so a stopped CLK opens both switches without PD.
+xben pd_b drven_c clk_ok VSS VSS VDD VDD drv_en sky130_fd_sc_hd__and3b_2
 xbseg segen_c VSS VSS VDD VDD seg_en sky130_fd_sc_hd__buf_2
 xbhold seghold_c VSS VSS VDD VDD seg_hold sky130_fd_sc_hd__buf_1
 xbdone done_c VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
@@ -51,6 +53,9 @@ xbreq req VSS VSS VDD VDD req_c sky130_fd_sc_hd__buf_1
 * bias and clock phases
 xbias VDD VSS pd_a ib_sns ib_xc ib_dp ib_ir bias
 xphase VDD VSS clk_a pd_a ph1 ph1b ph2 ph2b phasegen
+
+* clock monitor
+xclkmon VDD VSS clk_a pd_a clk_ok clkmon
 
 * pulse width modulator
 xiref VDD VSS pd_a ph1 ph1b ph2 ph2b VREF ib_ir vbp iref
@@ -71,6 +76,7 @@ cwclk clk_a VSS 30f
 cwpwm pwm_s VSS 30f
 cwpwmn pwm_n VSS 8f
 cwen drv_en VSS 8f
+cwok clk_ok VSS 8f
 cwseg seg_en VSS 8f
 cwreq req VSS 8f
 cwtrip trip VSS 8f
