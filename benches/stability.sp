@@ -20,7 +20,7 @@ rbs vdd ibs 100meg
 
 * ramp reference loop, stepped in a transient
 * The loop corrects VBP once every two cycles from a sampled phase error, so its margin is read from the decay of a
-* step in the code-246 width: a bench capacitor puts about 0.2 pC onto VBP at 30.2 us, a 3 % step in the ramp current.
+* step in the code-246 width: a bench capacitor puts 50 fC onto VBP at 30.2 us, about a 1 % step in the ramp current.
 vpd_ramp pd_ramp_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 rpd_ramp pd_ramp_source pd_ramp 50
 vclk_ramp clk_ramp_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
@@ -34,7 +34,7 @@ xdpwm vdd 0 clk_ramp pd_ramp code_low code_high code_high code_low code_high cod
 xload_ibs ibs_ramp ibs_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_ibx ibx_ramp ibx_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpwmbuf pwm_ramp 0 0 vdd vdd pwm_load sky130_fd_sc_hd__buf_4
-vstep step 0 pwl(0 0 30.2u 0 30.202u 0.2)
+vstep step 0 pwl(0 0 30.2u 0 30.202u 0.05)
 cstep step vbp 1p
 
 * sensor common-gate loop, high side held on with SW below PVDD by the drop under test

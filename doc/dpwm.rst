@@ -20,37 +20,53 @@ Phasegen (spice/phasegen.sp)
 - Non-overlap is 2.05 ns at tt, 3.2 ns at ss_cold, 3.37 ns at ss_hot and 1.59 ns at ff_hot, with 20 fF on each output. Power is 0.48 to 0.72 uW. PD holds PH1 and PH2 below 0.25 mV.
 
 DPWM (spice/dpwm.sp)
-- The ramp source is pfet_01v8 24/2. CLM between VSD 1.2 V and 0.655 V is 0.8 % at tt.
-- Every unit has its own nfet_01v8 0.42/0.15 switch on its floating plate. An off unit still loads the ramp with about 0.58 fF of junction, overlap and wire.
-- The comparator takes 1 uA in its tail and 1 uA in its second stage, both from IBD. The ramp drives the output-side gate, so the trip edge is pulled by the PMOS.
-- The pulse flip-flop is a six-NAND edge-triggered toggle with clear from the comparator or PD.
-- Quick bench at tt, with VBP from a bench diode replica at 4.43 uA (no iref):
+--------------------
 
-  code  ramp crosses VREF  PWM width
-  10    82.5 ns            86.6 ns
-  128   526.6 ns           532.7 ns
-  246   no trip before the next edge
+The DPWM turns the 8-bit code into a pulse of code/256 of the clock period. A ramp source charges the binary array
+of cap_mim_m3_1 units, selected by the code, and the comparator at VREF ends the pulse. Both spice/dpwm.sp and
+spice/iref.sp are written by scripts/gen_dpwm.py.
 
-- The comparator delay is about 4 to 6 ns. The slope is 3.76 ns per code and the intercept is 45 ns, which is about 11.5 LSB of offset at code 0.
-- CPU time is about 0.8 s per simulated us at tt for the DPWM alone (382 MOS, 255 units, method=gear, 5 ns maximum step).
-- The default trapezoidal integration with a 5 ns step lost the flip-flop state at the falling clock edge. gear, or reltol=1e-4, did not.
+Pulse logic
+   A one-shot of about 5 ns at each rising CLK edge (OS) resets the array's trip latch, and the pulse is
+   NOR(OS, trip). So every cycle starts with its pulse at the end of the one-shot, the trip ends it, and a pulse
+   that has not tripped is ended by the next one-shot. The falling CLK edge plays no part in the pulse. The array
+   is held in reset whenever the pulse is low, and every bottom plate is grounded then, so an off bit starts each
+   ramp from zero charge. PD sets the trip latch, so no pulse starts at PD release. The code latch is open while the
+   array is in reset and the code changes at the falling edge, so it is stable for half a period before it is
+   taken.
+
+Offset cancellation
+   At code 0 the ramp node still holds the ramp source's drain, the reset switch, the comparator input, the
+   top-plate route and the off units' bottom plates, about 7 LSB of capacitance, plus the comparator delay. A
+   zero-code replica (node ZR) carries the same loads without the array. From the one-shot until the replica
+   crosses VREF, the VREF-side current of a pair that compares ZR with VREF is mirrored into the ramp three times,
+   at 1.5 times the ramp current, the replica's own current. This kick delivers the charge that the ramp node
+   holds at code 0, so the pulse width is the code's capacitance alone. The kick tapers out over a few nanoseconds
+   as ZR passes VREF, with no logic edge in its path, so its charge does not move with the time step. At 1.5
+   times the ramp current the ramp stays below VREF during the kick down to about code 7.
+
+Gain
+   The ramp current comes from VBP, which the ramp reference (below) sets so that 256 units plus the kick take
+   exactly one clock period.
 
 Ramp reference (spice/iref.sp)
-- The OTA (nfet_01v8 pair 1/8, 2 uA tail, lvt loads) drives og, which sets the current of a long nfet_01v8 0.42/10 into a diode pfet_01v8 6/2. VBP is that diode's gate, so its level is set by the PMOS and not by the OTA swing. VBP sits at 0.39 V at ss_cold.
-- C_ref is split into two halves of 128 units that take charge from HOLD in alternate phases. This halves the ripple on HOLD and moves it to 2 MHz. The hold capacitance is 8 MIM squares of 30 um (14.6 pF).
-- The ripple makes the ramp current about 6.5 % higher than C_ref VREF f (4.79 uA against 4.43 uA at tt). The error is a ratio of MIM capacitors, so it does not move much with the corner. It shortens every pulse, which helps the code-246 margin, so C_ref keeps 256 units.
-- PD pulls VBP to VDD, cuts the gate-drive path and precharges HOLD, both C_ref halves, og and cc to VREF.
-- Results from a bench with bias, phasegen and a replica ramp PMOS (drain at 0.6 V). Settling is the last 1 us window, counted from PD release, whose mean current is more than 1 % away from the final value. Phase margin is from benches/stability_iref.sp (1 MH and 1 F break at the OTA input, C_ref replaced by a bench resistor of 1/(C_ref f) and half its capacitance). The passives were at their corner in these runs.
+------------------------------
 
-  corner   I_ramp uA  settle us  PM deg  UGF kHz
-  tt       4.78       2          62.3    161
-  ss_cold  5.69       4          61.4    -
-  ss_hot   5.69       3          67.1    -
-  ff_hot   3.99       5          62.9    -
+The full-scale replica is the DPWM's array with every bit on and one unit more, with the same ramp source,
+fixed loads, kick and comparator. It is released with the array on alternate cycles and must trip exactly at the
+next release. A phase detector compares its trip with the end of the next one-shot and a charge pump moves VBP,
+which holds about 50 pF of gate capacitance to VDD. Every term that the array and the replica share (the off-unit
+load, the kick, the comparator delay) drops out of the gain, so gain and offset both follow the design at every
+corner.
 
-- The AC bench treats the switched capacitor as continuous. Sampling at 2 MHz adds about 14 degrees of lag at 160 kHz, which these margins do not include.
-- The VDD current of the reference is estimated from its branches at 8 to 9 uA (about 15 uW at 1.8 V), above the 10 uW budget. It was not measured on its own.
-
-Pulse flip-flop (open)
-- With iref in the loop, benches/dnl.sp showed extra pulses that start at the falling CLK edge (at 13.0, 14.0 and 15.0 us as well as at the rising edges), with gear at 1 ns and 5 ns maximum step and with trap. The pulse logic must be redesigned before any DNL figure means anything.
-- With a 5 ns maximum step, the pulse widths jitter by about 1.5 ns from cycle to cycle at a fixed code, so widths are quantised to the time step. With a 1 ns step the jitter is about 0.3 ns, at about 3.6 s of CPU per simulated us.
+- The pump runs at 2.4 uA for the first three updates after PD and at 0.8 uA after that, loop gains near 0.5 and
+  0.2 per update. The lower gain keeps the comparators' time-step noise out of VBP.
+- Each side of the phase detector stays on for about 3 ns past the other event, so both sides pump at lock and a
+  small error is never lost in the gates' dead zone.
+- Until the second one-shot after PD, ten diode-connected halves of the ramp source and a 38 uA sink from the bias
+  preset VBP near its lock. From VDD the replicas would never trip.
+- The 50 pF on VBP holds the parity ripple from the replica's two-cycle ramp under 0.03 % of the ramp current.
+- The replica's kick comes from a second pair on ZR, switched on at the falling CLK edge before the release,
+  while the replica is held in reset, and off at the falling edge after it.
+- Flip-flops have non-overlapping enables and about 8 fF of gate on each storage node, to avoid a toggle racing
+  through both latches and a latch upset under a coarse time step.

@@ -43,9 +43,49 @@ Top-plate switching of the DPWM array
    Cause: switching each bit's top plates onto the ramp through transmission gates, tried to avoid floating bottom plates, added each gate's junctions to every selected unit. The gain rose by about 10 %, and codes above about 220 no longer tripped within the period.
    Fix: the array was returned to bottom-plate switching, whose offset from the off units is linear in the code.
 
-DPWM skips pulses at code 128 (open)
-   Cause: not found yet. In the N_ch = 16 window bench at tt, two of the sixteen code-128 pulses were missing (the rising CLK edge at 107.5 us and at 111.5 us set no pulse), and the inductor current swung to -5.7 mA, which spoils the window's efficiency. Code 128 trips about 4 ns after the falling CLK edge, where the pulse flip-flop's master opens, so the trip's clear and the master's opening overlap. Whether the skip is a real race or a latch upset of the trapezoidal method at the 2 ns step has not been settled; the DNL bench, which runs with gear integration, shows no skipped code at 128 at tt. The DPWM alone with the code held at 128, under the trapezoidal method at the same 2 ns step, gave all 38 of 38 pulses with the trip 3.9 ns after the falling edge, so the skip needs something of the whole charger, such as its clock buffer's edges or supply and reference disturbance from the stage, to tip the race.
-   Fix: open. It is listed in ``signoff/pending`` against the rows it spoils.
+DPWM skips pulses at code 128
+   Cause: the toggle flip-flop's master sampled its own output while CLK was low, which is when codes above about 128 trip and clear it, and a pulse that had not tripped by the next edge had already loaded the toggle, so that edge set no pulse.
+   Fix: reset-then-set pulse logic. A one-shot at each rising CLK edge clears the trip latch and the pulse is NOR(one-shot, trip), so every cycle starts its pulse at the end of the one-shot and the falling edge plays no part. Bench ``hold128`` holds codes 127, 128 and 129 in the whole charger and counts every pulse, and bench ``rampcut`` cuts the ramp current for one cycle.
+
+DPWM gain 12 % low with a 16-LSB offset
+   Cause: the off units, HOLD's ripple and the comparator delay were outside the switched-capacitor reference loop, so nothing tracked them.
+   Fix: a zero-code replica times a kick of charge into the ramp that cancels the code-0 load, and a full-scale replica with the same kick is locked so that it trips at the next release. Gain and offset then follow the array by construction.
+
+Full-scale replica locked against a replica at another current
+   Cause: the first lock compared the full-scale replica with the next zero-code trip, but the zero-code replica ran at 1.5 times the ramp current to leave the kick room at code 10, so the lock was off by a third of the zero-code time and the gain read 1 % low.
+   Fix: the full-scale replica takes the same kick as the array and is compared with the next release.
+
+Kick charge left on the kick source's drain
+   Cause: NMOS steering let the kick node follow the ramp, so the kick source's drain kept up to 0.9 LSB of the kick at code 10.
+   Fix: the kick is now a mirror output straight onto the ramp (see the next entry), whose drain is matched on both replicas.
+
+Kick charge moved with the time step
+   Cause: a latch and two inverters ended the kick from the zero-code comparator, and at a 4 ns maximum step the edge's time error times 1.5 times the ramp current moved the widths by about 3 ns from cycle to cycle, which read as DNL of 1.4 to 1.8 LSB.
+   Fix: the kick is the VREF-side current of a pair that compares the zero-code replica with VREF, mirrored into the ramp, so it tapers out over a few nanoseconds with no logic edge in its path. Widths now repeat within 0.3 ns at a 4 ns step.
+
+Replica kick switched on too late
+   Cause: the full-scale replica's kick pair was switched on by the one-shot of its release and was not fully on when the one-shot ended, so the replica missed part of its kick and the gain read 0.5 % low.
+   Fix: the pair is switched on at the falling CLK edge before the release, while the replica is held in reset.
+
+Parity ripple on VBP
+   Cause: the full-scale replica's drain ramps over two cycles, and its overlap capacitance moved VBP differently in alternate cycles, so alternate pulses differed by about 0.15 % of their width.
+   Fix: about 50 pF of PMOS gate capacitance on VBP, which holds the ripple under 0.03 %.
+
+Toggle flip-flop raced through both latches
+   Cause: the parity flip-flop took its clock and its inverse from an inverter, and in the skew both latches were open, so a toggle was lost in some cycles and the charge pump ran for a whole period.
+   Fix: non-overlapping latch enables from a cross-coupled NOR pair, and about 8 fF of gate on each storage node so that a coarse time step cannot flip it unseen.
+
+Pulse at PD release
+   Cause: PD held the one-shot high, so its fall at PD release started a pulse away from any clock edge.
+   Fix: PD sets the trip latch and only a one-shot from CLK clears it.
+
+Early trips under trapezoidal integration
+   Cause: with floating bottom plates and the trapezoidal method at 4 ns steps, the ramp reached VREF 16 ns after its release in some cycles. Grounding every bottom plate during reset removed most of it, but the trapezoidal method still gave an occasional early trip and took about twice the Newton iterations of gear in the whole charger.
+   Fix: the whole-charger and DPWM benches run gear integration, which was also the faster method there.
+
+Model check fails on narrow multi-finger switches
+   Cause: the kit's nfet_01v8 model stops with a fatal parameter check at the ss corner for 0.42 um fingers from four fingers up.
+   Fix: wide array switches are repeated pairs of fingers.
 
 Crossover reads high codes low (open)
    Cause: the sensor's output at zero sense current carries about +0.14 uA that flows only while the high side is on, so it grows with the duty, and charge that arrives during the share window is split and partly lost. At code 230 the segment did not flip within the bench's ramp to 1.8 mW at tt, ss_cold and ff_hot.

@@ -133,7 +133,7 @@ class Netlist:
         else:
             self.add(mos(f'MKTS{t}', f'ktail{t}', f'ktb{t}', f'kten{t}', 'VSS', N, 2, 2, 'tail, half the ramp current'))
             self.add(mos(f'MKTE{t}', f'kten{t}', enable, 'VSS', 'VSS', N, 2, 0.15, 'tail switch'))
-        self.add(mos(f'MKA{t}', gate, 'VREF', f'ktail{t}', 'VSS', N, 2, 0.5, 'same pair device as the comparators'))
+        self.add(mos(f'MKA{t}', gate, 'VREF', f'ktail{t}', 'VSS', N, 2, 0.5, 'its offset moves the kick by 0.05 LSB a sigma'))
         self.add(mos(f'MKB{t}', 'VDD', zero, f'ktail{t}', 'VSS', N, 2, 0.5))
         self.add(mos(f'MKG{t}', gate, gate, 'VDD', 'VDD', PRAMP, 1, 0.5, 'small mirror, so the kick turns on within the one-shot'))
         self.add(mos(f'MKP{t}', gate, 'pdb', 'VDD', 'VDD', P, 0.42, 0.15))
@@ -159,9 +159,9 @@ class Netlist:
         t = tag
         self.add(mos(f'MT{t}', f'tail{t}', bias, 'VSS', 'VSS', N, 2, 2, '2 uA tail'))
         self.add(mos(f'MA1{t}', f'o1n{t}', 'VREF', f'tail{t}', 'VSS', N, 2, 0.5))
-        self.add(mos(f'MA2{t}', f'o1{t}', ramp, f'tail{t}', 'VSS', N, 2, 0.5, 'small gate on the ramp node'))
-        self.add(mos(f'ML1{t}', f'o1n{t}', f'o1n{t}', 'VDD', 'VDD', PLVT, 2, 1, 'lvt load keeps the pair in saturation at ss_cold'))
-        self.add(mos(f'ML2{t}', f'o1{t}', f'o1n{t}', 'VDD', 'VDD', PLVT, 2, 1))
+        self.add(mos(f'MA2{t}', f'o1{t}', ramp, f'tail{t}', 'VSS', N, 4, 2))
+        self.add(mos(f'ML1{t}', f'o1n{t}', f'o1n{t}', 'VDD', 'VDD', PLVT, 4, 2, 'lvt load keeps the pair in saturation at ss_cold'))
+        self.add(mos(f'ML2{t}', f'o1{t}', f'o1n{t}', 'VDD', 'VDD', PLVT, 4, 2))
         self.add(mos(f'MO1{t}', f'o1{t}', 'pdb', 'VDD', 'VDD', P, 0.42, 0.15))
         self.add(mos(f'MB{t}', f'o2{t}', f'o1{t}', f'mbs{t}', 'VDD', PLVT, 0.84, 0.35, 'small gate keeps o1 fast'))
         self.add(mos(f'MBP{t}', f'mbs{t}', 'PD', 'VDD', 'VDD', P, 1.68, 0.15, 'cuts the lvt leakage in power-down'))
@@ -231,7 +231,7 @@ def dpwm():
     net.source('MZ', 'ZR', 3, '1.5 times the ramp current, the kick current')
     for index in range(3):
         add(mos(f'MKZ{index}', 'ZR', 'VDD', 'VDD', 'VDD', PRAMP, 1, 0.5, 'kick output drain, held off' if index == 0 else None))
-    add(mos('MKZC', 'VSS', 'ZR', 'VSS', 'VSS', N, 2, 0.5, 'comparator input gate, as on the ramp'))
+    add(mos('MKZC', 'VSS', 'ZR', 'VSS', 'VSS', N, 4, 2, 'comparator input gate, as on the ramp'))
     net.node_fixed('Z', 'ZR', 'OS')
     for k in range(8):
         net.switch(f'MSZ{k}', 'ZR', 'VSS', switch_fingers(k))
@@ -252,15 +252,19 @@ def dpwm():
 
     # PD sets the array's trip latch and only a clock one-shot clears it, so no pulse starts at PD release.
     add('* Trip latches, cleared by the one-shot')
-    net.nor2('LMR', 'osc', 'mqb', 'mq')
-    net.nor3('LMS', ['mtrip', 'PD', 'mq'], 'mqb')
+    net.nor2('LMR', 'osc', 'mqb', 'mq', 1.68, 6.72)
+    net.nor3('LMS', ['mtrip', 'PD', 'mq'], 'mqb', 1.68, 10.08)
     net.hold('LMHQ', 'mq')
     net.hold('LMHQB', 'mqb')
     add()
 
     add('* Pulse and reset')
+    # The reset follows the pulse through two more stages, so the trip latch has set before the ramp falls and
+    # takes the comparator's output away.
     net.nor2('GPW', 'OS', 'mq', 'pwi', 0.84, 3.36)
-    net.inv('IRS', 'pwi', 'rst', 1.68, 3.36)
+    net.inv('IRD1', 'pwi', 'rsd1')
+    net.inv('IRD2', 'rsd1', 'rsd2')
+    net.inv('IRS', 'rsd2', 'rst', 1.68, 3.36)
     net.inv('IRSB', 'rst', 'rstb', 0.84, 1.68)
     net.inv('IPW1', 'pwi', 'pwb')
     net.inv('IPW2', 'pwb', 'PWM', 0.84, 1.68)
@@ -269,8 +273,10 @@ def dpwm():
     add('Cw_pwm PWM VSS 5f')
     add()
 
-    # Every bottom plate is grounded while the array is in reset, so an off bit starts each ramp with no charge on
-    # its floating plate, and no plate is left floating through the reset's fast edge.
+    # Every bottom plate is grounded from the trip to the one-shot, so an off bit starts each ramp with no charge on
+    # its floating plate. The plates are let go at the start of the one-shot, while the ramp is still held at
+    # ground, because switches still on at the release would load the ramp with the off bits for a while.
+    net.inv('IMQN', 'mq', 'mqn', 0.84, 1.68)
     add('* Code latches, open while the array is in reset')
     add('* Wire-load estimates: sel lines 0.3 fF per unit passed, at least 1 fF')
     for k in range(8):
@@ -278,7 +284,7 @@ def dpwm():
         net.inv(f'IL{k}a', f'l{k}', f'lb{k}')
         net.inv(f'IL{k}b', f'lb{k}', f'lk{k}')
         net.tg(f'TL{k}b', f'lk{k}', f'l{k}', 'rstb', 'rst')
-        net.nand(f'GL{k}', [f'lb{k}', 'rstb'], f'sel{k}')
+        net.nand(f'GL{k}', [f'lb{k}', 'mqn'], f'sel{k}')
         add(f'Cw_sel{k} sel{k} VSS {max(1, 0.3 * 2 ** k):g}f')
     add()
     add('.ends dpwm')
@@ -389,7 +395,7 @@ def iref():
     net.inv('IPRE', 'pre', 'preb')
     for index in range(20):
         add(mos(f'MPRE{index}', 'VBP', 'VBP', 'pres', 'VDD', PRAMP, RAMP_W, RAMP_L,
-                'half of the ramp source, twenty in parallel' if index == 0 else None, RAMP_NF))
+                '12/8, the ratio of a half of the ramp source, twenty in parallel' if index == 0 else None, RAMP_NF))
     add(mos('MPRS', 'pres', 'preb', 'VDD', 'VDD', P, 20, 0.15, nf=4))
     add(mos('MPSW', 'VBP', 'pre', 'prk', 'VSS', N, 4, 0.15))
     add(mos('MPSK', 'prk', 'IBR', 'VSS', 'VSS', N, 38, 2, '38 uA, ten times the locked ramp current at tt', nf=4))
