@@ -58,8 +58,10 @@ xload_ibx ibx ibx 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xpwmbuf pwm 0 0 vdd vdd pwm_load sky130_fd_sc_hd__buf_4
 
 * Gear integration, because the trapezoidal method at 4 ns steps still gives an early trip in some cycles (a ramp
-* that reaches VREF 16 ns after its release). KLU is the faster solver for the two capacitor arrays.
-.options klu method=gear
+* that reaches VREF 16 ns after its release). The charge tolerance is cut to 1 fC because at the default a latch
+* in the DPWM flipped within one step after a breakpoint, about once in four cycles. KLU is the faster solver for
+* the two capacitor arrays.
+.options klu method=gear chgtol=1e-15
 .tran 1n 247.6u 0 4n
 
 .control

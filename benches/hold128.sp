@@ -19,9 +19,10 @@ cdone done 0 10f
 cseg seg 0 10f
 
 * Gear integration, because the trapezoidal method rings on the DPWM's switched nodes, where it took twice the
-* Newton iterations and gave early trips. KLU is the faster solver for the whole charger, but not for the
+* Newton iterations and gave early trips. The charge tolerance is cut to 1 fC because at the default a DPWM latch
+* flipped within one step after a breakpoint. KLU is the faster solver for the whole charger, but not for the
 * gate-level benches, which run without it.
-.options klu method=gear
+.options klu method=gear chgtol=1e-15
 
 .control
 tran 2n 57u
