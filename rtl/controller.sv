@@ -3,7 +3,8 @@
 module controller #(
   parameter logic [7:0] START_CODE = 8'd10,
   parameter logic [7:0] LAST_CODE = 8'd246,
-  parameter int unsigned HOLD_CYCLES = 64
+  parameter int unsigned HOLD_CYCLES = 64,
+  parameter int unsigned SETTLE_CYCLES = 8
 ) (
   input  logic       clk,
   input  logic       pd,
@@ -25,6 +26,7 @@ module controller #(
   logic [6:0]  steps;
   logic [6:0]  cycles;
   logic [6:0]  hold_count;
+  logic [6:0]  settle_count;
 
   // Every register moves on the falling edge, so the code is stable for half a period before the rising edge that starts a pulse.
   always_ff @(negedge clk or posedge pd) begin
@@ -36,6 +38,7 @@ module controller #(
       steps        <= 7'd1;
       cycles       <= 7'd0;
       hold_count   <= 7'd0;
+      settle_count <= 7'd0;
       code         <= START_CODE;
       drv_en       <= 1'b0;
       seg_en       <= 1'b0;
@@ -45,6 +48,14 @@ module controller #(
       release_sync <= {release_sync[0], 1'b1};
       request_sync <= {request_sync[0], seg_req};
 
+      // keep the segment latch held while the averager settles from its preset
+      if ((state == RAMP || state == HOLD) && seg_hold) begin
+        if (settle_count + 7'd1 >= SETTLE_CYCLES[6:0])
+          seg_hold <= 1'b0;
+        else
+          settle_count <= settle_count + 7'd1;
+      end
+
       case (state)
         // wait four cycles after the synchroniser, then capture N_ch and start
         WAKE: if (release_sync[1]) begin
@@ -52,7 +63,6 @@ module controller #(
             state    <= RAMP;
             steps    <= (nch == 7'd0) ? 7'd1 : nch;
             drv_en   <= 1'b1;
-            seg_hold <= 1'b0;
           end else begin
             wake_count <= wake_count + 2'd1;
           end
