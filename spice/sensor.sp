@@ -73,11 +73,23 @@ xnc3 clkd2 clkd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd
 xpc5 clkd clkd2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharpens the delayed edge
 xnc5 clkd clkd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
-* request s1 = NOR(clkb, clkd, PD)
-xps1 s1a clkb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series at 3x
+* share start delayed by about 5 ns
+* xcomp decides in the first nanoseconds after the rising CLK edge, so the share
+* must not move VSNS before that.
+xpc6 clkbi clkb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xnc6 clkbi clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xpc7 clkbd clkbi VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharpens the delayed edge
+xnc7 clkbd clkbi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xpc8 clkbe clkbd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xnc8 clkbe clkbd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xpc9 clkbs clkbe VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharpens the delayed edge
+xnc9 clkbs clkbe VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* request s1 = NOR(clkbs, clkd, PD)
+xps1 s1a clkbs VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series at 3x
 xps2 s1b clkd s1a VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series at 3x
 xps3 s1 PD s1b VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series at 3x
-xns1 s1 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xns1 s1 clkbs VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xns2 s1 clkd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xns3 s1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xps4 s1n s1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
@@ -107,9 +119,20 @@ xnn8 rstd rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 * replica of the sense FET, three in series
 * The replica carries 2 uA, so the loop forces 6 uA of standing bias through
 * the sense FET and reverse current down to -4 uA can still be followed.
-xmo1 SW actb ro1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same device as the sense FET
-xmo2 ro1 actb ro2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same device as the sense FET
-xmo3 ro2 actb rep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same device as the sense FET
+* Each element is two strings of two unit devices, the same resistance as one
+* unit with four times the area, so the bias it sets matches to half the spread.
+xmo1a SW actb rm1a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense FET unit
+xmo1b rm1a actb ro1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense FET unit
+xmo1c SW actb rm1c VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense FET unit
+xmo1d rm1c actb ro1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense FET unit
+xmo2a ro1 actb rm2a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense FET unit
+xmo2b rm2a actb ro2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense FET unit
+xmo2c ro1 actb rm2c VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense FET unit
+xmo2d rm2c actb ro2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense FET unit
+xmo3a ro2 actb rm3a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense FET unit
+xmo3b rm3a actb rep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense FET unit
+xmo3c ro2 actb rm3c VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense FET unit
+xmo3d rm3c actb rep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense FET unit
 
 * park devices, on while the high side is off
 xpk1 VDD act rp1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same chain as the replica
@@ -122,8 +145,17 @@ xps6 sp1 act SNS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 
 * ma and mb trade places, each with its own sink, at every falling PWM edge.
 * Their offset then has opposite signs in alternate cycles and averages out
 * on C_avg. The swap happens while the loop is parked.
-xma da gcg sa VDD sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.2 as=10.2 pd=72 ps=72 $ 35 um2 for offset
-xmb db gcg sb VDD sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.2 as=10.2 pd=72 ps=72 $ 35 um2 for offset
+xma xa gcg sa VDD sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.2 as=10.2 pd=72 ps=72 $ 35 um2 for offset
+xmb xb gcg sb VDD sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.2 as=10.2 pd=72 ps=72 $ 35 um2 for offset
+
+* pair cascodes
+* One drain sits on the diode node and the other on the loop output, and the
+* difference gave +0.08 uA at tt and +0.23 uA at ff_hot that flows only while
+* the high side is on. The cascodes hold both drains at the same voltage.
+xca da cbias xa VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ small gate load on the bias
+xcb db cbias xb VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ same as xca
+xcbd cbias cbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow diode, about 0.35 V more drop than the pair
+xcbn cbias IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 1 uA for the cascode bias
 xnsa1 da IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 2 uA per side for speed
 xnsa2 da IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xnsb1 db IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
@@ -145,7 +177,7 @@ xdwb1p db chb gcg VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=
 xdwb2n db chb d1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small
 xdwb2p db ch d1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes d1 near VDD
 
-xcc d1 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ dominant pole, 75 fF
+xcc d1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ dominant pole, 150 fF, twice the first value for the pole the cascodes add
 xpd1o d1 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, turns m3 off in power-down
 
 * output device and steering
@@ -172,12 +204,20 @@ xcav7 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
 xcav8 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
 xcav9 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
 xcav10 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
-xcav11 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
-xcav12 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
-xcav13 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
-xcav14 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
-xcav15 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit
-xpdv VSNS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges the averager in power-down
+xcav11 vpre VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit, preset to VDD
+xcav12 vpre VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit, preset to VDD
+xcav13 vpre VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit, preset to VDD
+xcav14 vpre VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit, preset to VDD
+xcav15 vpre VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit, preset to VDD
+
+* averager preset
+* In power-down ten units are discharged and five are held at VDD. At release
+* they join and start the averager at VDD/3, close to V_r, so it rises towards
+* the sensed power from below instead of overshooting from zero.
+xpdv VSNS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges ten units in power-down
+xpvp vpre pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges five units in power-down
+xpjn vpre pdb VSNS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ join, wide so the five units follow the share within 2 ns
+xpjp vpre PD VSNS VDD sky130_fd_pr__pfet_01v8 w=16 l=0.18 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ join, L=0.18 for leakage in power-down
 
 * split sampling capacitor
 * C_s is built as 8 units reset to VDD and 17 units reset to VSS. Joined at the
@@ -232,12 +272,16 @@ cwg gcg VSS 5f
 cwsa sa VSS 5f
 cwsb sb VSS 5f
 cwda da VSS 3f
+cwxa xa VSS 2f
+cwxb xb VSS 2f
+cwcbi cbias VSS 5f
 cwdb db VSS 3f
 cwch ch VSS 5f
 cwchb chb VSS 5f
 cwout outp VSS 5f
 cwsk skn VSS 5f
 cwvs VSNS VSS 10f
+cwvp vpre VSS 5f
 cwca csa VSS 5f
 cwcb csb VSS 5f
 cwact act VSS 8f
