@@ -29,8 +29,6 @@ vdrv vdrv 0 {vdd}
 * bias currents as sources with 100 Mohm in parallel
 ibs vdd ibs dc 2u
 rbs vdd ibs 100meg
-ibx vdd ibx dc 2u
-rbx vdd ibx 100meg
 vref vref_s 0 1.145
 rref vref_s vref 1k
 vpd pd_s 0 0
@@ -69,7 +67,7 @@ rload vl_s vc 0.5
 
 * blocks under test
 xsensor vdd 0 sw sns pwm clk pd ibs vsns sensor
-xxcomp vdd 0 pd ibx vsns vref trip xcomp
+xxcomp vdd 0 pd clk vsns vref trip xcomp
 xload trip 0 0 vdrv vdrv trip_b sky130_fd_sc_hd__buf_1
 * wire-load estimates, 100 um of metal 2 each
 cwvs vsns 0 15f
@@ -106,7 +104,7 @@ meas tran e_in integ pin_w from=$&t_a to=$&t_trip
 let pin_mw = e_in/(2*tau_avg)*1e3
 meas tran vsns_pk max v(vsns) from=$&t_a to=$&t_trip
 
-* control supply, both blocks and their bias inputs
+* control supply, both blocks and the sensor's bias input
 meas tran i_vdd avg i(vvdd) from=15u to=$&t_trip
 let vdd_v = v(vdd_s)[10]
 let p_ctl_uw = -i_vdd*1e6*vdd_v

@@ -63,7 +63,7 @@ xstage PVDD PVSS pwm_s seg_en drv_en SW sns stage
 
 * segment crossover
 xsensor VDD VSS SW sns pwm_n clk_a pd_a ib_sns vsns sensor
-xxcomp VDD VSS pd_a ib_xc vsns VREF trip xcomp
+xxcomp VDD VSS pd_a clk_a vsns VREF trip xcomp
 xlatch VDD VSS seg_hold trip req seglatch
 
 * wire-load estimates: 200 um of metal 2 for the clock and PWM runs, 50 um for the rest
