@@ -73,15 +73,15 @@ xnc3 clkd2 clkd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd
 xpc5 clkd clkd2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharpens the delayed edge
 xnc5 clkd clkd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
-* share start delayed by about 5 ns
+* share start delayed by about 15 ns
 * xcomp decides in the first nanoseconds after the rising CLK edge, so the share
 * must not move VSNS before that.
-xpc6 clkbi clkb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
-xnc6 clkbi clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xpc6 clkbi clkb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xnc6 clkbi clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
 xpc7 clkbd clkbi VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharpens the delayed edge
 xnc7 clkbd clkbi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xpc8 clkbe clkbd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
-xnc8 clkbe clkbd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xpc8 clkbe clkbd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xnc8 clkbe clkbd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
 xpc9 clkbs clkbe VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharpens the delayed edge
 xnc9 clkbs clkbe VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 

@@ -4,7 +4,7 @@
 * clock gate
 * The latch evaluates while CLK is high. Its decision falls in the first
 * nanoseconds after the rising edge, while VSNS still holds the peak of the
-* last pulse, because the sensor starts its share about 5 ns after that edge.
+* last pulse, because the sensor starts its share some 15 ns after that edge.
 xpi1 pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice NMOS width
 xni1 pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xpg1 clkn CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ parallel pull-up
@@ -15,7 +15,12 @@ xpg3 clke clkn VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 p
 xng3 clke clkn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the tail and four reset gates
 
 * input pair and tail
-xntl tail clke VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=10.6 ps=10.6 $ wide, fast start of the evaluation
+xntl tail clke VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L limits the tail to some 20 uA
+* Slow the evaluation to a few ns. A latch that resolves in a fraction of a
+* ns was decided inside one time step of the whole-charger runs, and the
+* step, not the input, set the result.
+xcxp xp VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 40 fF, integrates the pair current
+xcxm xm VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 40 fF
 xn1 xp INP tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 um2, about 2 mV sigma or 0.3 % of Pc
 xn2 xm INN tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 um2
 
