@@ -25,7 +25,7 @@ tran 2n 45u
 let ein = integ(v(pvdd)*i(vipvdd) + v(vdd)*i(vivdd))
 set wr_singlescale
 set wr_vecnames
-wrdata crossover.txt v(xdut.req) v(seg) ein i(vil) v(xdut.vsns) v(xdut.trip) v(xdut.seg_hold) v(xdut.clk_a)
+wrdata crossover.txt v(xdut.req) v(seg) ein i(vil) v(xdut.vsns) v(xdut.trip) v(xdut.seg_hold) v(xdut.clk_a) v(vref) v(xdut.xxcomp.outm) v(xdut.xxcomp.outp) v(xdut.xxcomp.clke) v(vdd)
 meas tran il_min min i(vil) from=10u to=43u
 meas tran il_max max i(vil) from=10u to=43u
 .endc

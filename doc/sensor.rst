@@ -17,9 +17,21 @@ the output device m3 turns off. A bias injected straight into SNS is not
 possible, because SNS sits within a few tens of mV of PVDD (and above it while
 the current is reversed).
 
+Each of the three replica elements is four unit devices, two strings of two
+in series, so it has the resistance of one unit with four times its area.
+The pedestal that the replica sets then matches the sense FET to half the
+spread of a single unit.
+
 The input pair (ma, mb, 35 um2 each) is chopped. The two devices and their own
 sinks trade places at every falling PWM edge, so their offset changes sign
 from one cycle to the next and averages out on C_avg.
+
+Both input devices have a PMOS cascode (xca, xcb) biased from a narrow
+diode (xcbd) on one more 1 uA unit. Without it, one pair drain sits on the
+diode node and the other on the loop output, and the difference gave a
+zero-current output of +0.08 uA at tt and +0.23 uA at ff_hot that flows only
+while the high side is on, so it grew with the duty. The cascodes add a pole
+near the loop's crossing, so the compensation capacitor at d1 is 150 fF.
 
 m3 passes the sense current less the 2 uA of the SNS-side input device, which
 is the signal plus 4 uA. A sink of four unit devices removes the 4 uA. Both the
@@ -29,12 +41,21 @@ SW once the high side is on, and falls one gate after PWM. While the high side
 is off, park devices hold SNS and rep near VDD and m3 idles at about 1 uA into
 VSS, so the loop starts each pulse from its operating point.
 
-C_s is shared with C_avg in a window of 35 to 70 ns that starts at the rising
-CLK edge, which is after the previous pulse has ended. The whole charge of a
-pulse is therefore on C_avg before the share at every code, and VSNS holds its
-peak through the gap, which gives xcomp the whole gap to trip. Charge that
-arrives during the share window itself (the first tens of ns of the next
-pulse, near the valley current) is split, and the C_s part of it is lost.
+C_s is shared with C_avg in a window that starts about 15 ns after the
+rising CLK edge and ends 35 to 70 ns after it. The whole charge of a pulse is
+therefore on C_avg before the share at every code, and VSNS holds its peak
+until the edge. xcomp is clocked by the same edge and decides within a few ns,
+before the share moves VSNS, so it reads the peak at every code however short
+the gap after the pulse is. Charge that arrives during the share window
+itself (the first tens of ns of the next pulse, near the valley current) is
+split, and the C_s part of it is lost.
+
+In power-down ten of the fifteen C_avg units are discharged and the other
+five (node vpre) are held at VDD. At release a transmission gate joins them,
+so the averager starts at VDD/3, close to V_r, and rises towards the sensed
+power from below. The controller also holds the segment latch's set input
+for eight cycles after the first pulse (SETTLE_CYCLES), which covers the
+loop's first pulses.
 
 C_s is split into 8 units that are reset to VDD and 17 units that are reset to
 VSS. Joined at the share, they hold 8/25 of VDD (V_r = 0.32 VDD) exactly,
@@ -73,126 +94,102 @@ makes its own share and reset phases from CLK.
 sensor_core has the same ports plus d1 and m3g, the two ends of the loop node.
 sensor joins them. Only the stability bench uses sensor_core directly.
 
-xcomp: VDD VSS PD IBX INP INN OUT.
+xcomp: VDD VSS PD CLK INP INN OUT. It is a regenerative latch with an NMOS
+pair (8 um2 each) and a NOR latch that holds each decision for a whole cycle.
+It draws no bias current, so the bias block's IBX output is left open.
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | Control supply |
-| PD | input | High: OUT low, bias off |
-| IBX | input | 2.0 uA from the bias block into a diode of two W=1/L=8 units |
+| PD | input | High: OUT low, clock blocked |
+| CLK | input | 1 MHz clock, decision at its rising edge |
 | INP, INN | input | INP is VSNS, INN is VREF |
-| OUT | output | High when INP > INN, full swing, drives a kit buffer |
+| OUT | output | High after an edge at which INP > INN, drives the segment latch |
 
 Results
 -------
 
-All figures are from schematic simulation in ngspice with the kit's models.
-The block bench (sensor_block.sp) holds one code, ramps the reservoir so that
-the input power sweeps from about 0.2 to 2.4 mW in 100 us, and prints pin_mw,
-the mean PVDD power over the 10 us before OUT rises. The FET corners were run
-with the kit's ss and ff sections, which carry nominal MIM and resistor
-values. Two cases were also run with the high or low passive parameters
-included after the FET section.
+All figures are from schematic simulation in ngspice with the kit's models,
+run through the sign-off command at the configuration's corners, which
+include the MIM and resistor corners.
 
-Crossover power pin_mw (mW) and control power of both blocks, including the
-4 uA of bias inputs (uW):
+Crossover input power pin_mw in the whole charger, one run each without
+mismatch (mW). The DPWM's pulse widths in these runs are not yet those of its
+code, so the bench's input power does not follow its intended ramp at every
+corner. At code 230 it stays below 0.8 mW at tt and 1.1 mW at ss_cold, is
+negative at ff_hot and runs away to 6 mW at ss_hot, so those runs say little
+about the sensor.
 
-| Corner | Passives | Code 80 | Code 128 | Code 230 | Power at 80/128/230 |
-|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | nominal | 1.245 | 1.223 | 1.210 | 24.6 / 21.4 / 14.8 |
-| ss, 1.62 V, -40 C | nominal | 1.254 | 1.215 | 1.214 | 21.4 / 18.6 / 12.7 |
-| ss, 1.62 V, -40 C | high R and C | 1.437 | not run | not run | 21.8 at 80 |
-| ff, 1.98 V, 85 C | nominal | 1.217 | 1.176 | 1.122 | 28.5 / 24.7 / 17.3 |
-| ff, 1.98 V, 85 C | low R and C | not run | not run | fails, below about 1.0 | |
+| Corner | Code 80 | Code 128 | Code 230 |
+|---|---|---|---|
+| tt | 1.381 | 1.360 | no flip, input below 0.8 mW |
+| ss_cold | 1.437 | 1.423 | no flip, input below 1.1 mW |
+| ss_hot | 1.555 | 1.513 | 1.434 at the end of the hold, input above 2 mW |
+| ff_hot | 1.155 | 1.159 | no flip, input negative |
 
-ss_hot (ss, 1.62 V, 85 C) was not run on the block bench. No run has mismatch
-in the transient, so none of these figures is the specification's crossover
-row with mismatch.
+Pc sits about 10 % above the middle of the window, so the C_s unit is to be
+re-centred (10.0 um instead of 10.5 um lowers Pc by about 7 %).
 
-Stability (stability_sensor.sp). The loop is opened between d1 and the gate of
-m3 with 1 MH and 1 F, with the high side held on and VSNS held at 1.0 V. It is
-run at three SW drops (-12, 26 and 90 mV, about -3, 6 and 22 uA of sense
-current) and the lowest margin is printed.
+Sensor offset. A run of 30 sensors with the kit's mismatch, each with its own
+sense device, the high side on and no sense current, gives the current that
+reaches VSNS with zero signal, as the mean of the two chopper states (uA).
 
-| Corner | pm_deg | Unity gain at 26 mV |
-|---|---|---|
-| tt | 54.8 | 11.5 MHz |
-| ss_cold | 60.4 | 13.4 MHz |
-| ss_hot | 58.4 | 9.7 MHz |
-| ff_hot | 54.9 | 10.0 MHz |
-
-The corner runs used the ss and ff sections with nominal passives. The only
-capacitor in the loop is the 75 fF MIM at d1.
-
-Sensor offset. A DC run of 30 sensors with the kit's mismatch (tt_mm), each
-with its own sense FET, the high side on and no sense current, gives the
-current that reaches VSNS with zero signal. It is run in both chopper states,
-and the mean of the two is what the averager sees.
-
-| Chopper state | Mean | Sigma |
-|---|---|---|
-| first | 0.129 uA | 0.324 uA |
-| second | 0.150 uA | 0.309 uA |
-| mean of both | 0.139 uA | 0.232 uA |
-
-The sense FET is 4.2 kohm at tt, so 0.232 uA is about 1.0 mV at SNS.
-
-Comparator (own deck, not in the project). Hysteresis and delay from a slow
-triangle and from steps above the rising threshold:
-
-| Corner | Trip points | Delay, 20 mV step | Delay, 5 mV step | Supply with IBX |
+| Configuration | tt mean | tt sigma | ff_hot mean | ff_hot sigma |
 |---|---|---|---|---|
-| tt | +3.4 / -3.4 mV | 68 ns | 288 ns | 3.10 uA |
-| ss_cold | +3.3 / -3.2 mV | 78 ns | 308 ns | 3.08 uA |
-| ff_hot | +1.0 / -1.0 mV | 57 ns | 147 ns | 3.13 uA |
+| First cut | 0.098 | 0.101 | 0.231 | 0.083 |
+| Cascodes and four-unit replica elements | 0.026 | 0.068 | 0.082 | 0.062 |
+| Same, sense device of four units | 0.034 | 0.045 | | |
 
-Power-down. With PD high, the bias pins open and the clock stopped, sensor and
-xcomp together draw 30 nA from VDD at ff, 1.98 V, 85 C. OUT is low and VSNS is
-at VSS.
+The sense FET's own resistance spread (one W = 1 um unit, 100 samples) is
+1.25 % at tt, 1.81 % at ss_cold and 1.01 % at ff_hot, and 0.63 % at tt for a
+device of four units.
 
-CPU time. A 20 us run of the block bench at tt took 43.5 s of CPU with
-both blocks and 12.8 s with the stand-in stage alone, so sensor and xcomp cost
-about 1.5 s of CPU per simulated us. The whole 115 us block bench takes 160 to
-205 s per run.
+Stability (stability.sp). The loop is opened between d1 and the gate of m3
+with 1 MH and 1 F, with the high side held on and VSNS held at 1.0 V, at three
+SW drops (-16, 26 and 90 mV).
 
+| Corner | Lowest pm_deg | Unity gain at 90 mV |
+|---|---|---|
+| tt | 57.4 | 10.3 MHz |
+| ss_cold | 62.0 | 8.4 MHz |
+| ss_hot | 64.5 | 7.5 MHz |
+| ff_hot | 55.0 (no crossing at -16 mV) | 10.6 MHz |
+
+Comparator (own deck, not in the project). With INP ramped by 10 mV over
+20 cycles, OUT rises at 1.1451 V at tt, ss_cold and ff_hot (one cycle
+resolves 0.5 mV). xcomp draws 0.37 uA from VDD at tt, against 3.1 uA for the
+continuous comparator it replaces. In the whole charger at tt and ss_cold the
+latch decides 5 to 7 ns after the rising CLK edge and the share moves VSNS
+11 to 18 ns after it.
 
 Known problems and open points
 ------------------------------
 
-- The loop offset target (0.7 mV at 3 sigma) is not met. With the chopped
-  pair the output at zero sense current still spreads by 0.23 uA (1 sigma),
-  about 1.0 mV at SNS, because the sense FET and its replica
-  chain (W = 1 um, 1.25 % sigma in resistance each) and the bias sinks are not
-  chopped. At code 128 this is about 4 % of Pc per sigma.
-- The same zero-current output has a systematic part of about +0.14 uA at tt,
-  from the drain-voltage difference of the two input devices. It is only
-  present while the high side is on, so it weighs with D and makes Pc fall
-  with the code (1.217 to 1.122 mW from code 80 to 230 at ff_hot). With the low
-  MIM corner at ff_hot and code 230 the crossover falls below about 1.0 mW, so
-  the window is missed there. A cascode on the input drains, or a trimmed
-  fraction of a sink unit, should remove it. This is the first thing to fix.
+- The sense FET belongs to the stage and is still one W = 1 um finger, with
+  1.25 % sigma in resistance at tt and 1.81 % at ss_cold. That spread scales
+  Pc directly, and through the 6 uA pedestal it is also most of what is left
+  of the zero-current offset. Built as four units (two strings of two in
+  series), the sense device keeps N_s within 0.1 % at every corner, halves
+  the resistance spread and brings the offset sigma from 0.068 to 0.045 uA.
+- The pedestal stays at 6 uA. With the pair at 1 uA a side and five replica
+  elements it was 5 uA, and the offset sigma rose from 0.040 to 0.044 uA,
+  because the sink units' mismatch is scaled by the pedestal ratio. A smaller
+  pedestal at 2 uA a side would shorten the reverse range, which ff_hot needs
+  down to about -6 uA at code 128 near 1.0 mW.
 - Reverse sense current below about -4 uA (about -0.9 mA in the high side)
-  turns m3 off and is read as -4 uA. At N_ch = 64 and ff_hot the valley can
-  be deeper.
-- Control power is 13 to 28 uW for both blocks against 23 uW budgeted. The
-  park devices draw about 5 uA from VDD while the high side is off, so low
-  codes cost most.
-- V_r comes from split MIM units instead of a resistor divider and a buffer,
-  unlike a divider with a buffer. There is no V_r buffer, so the stability bench
-  prints one margin.
-- The share window (35 to 70 ns from the rising CLK edge) overlaps the start
-  of the next pulse. Charge in that window is split and the C_s part of it is
-  lost, so very short pulses (code 10, 39 ns) read low.
-- The held peak lasts only the gap between the PWM falling edge and the next
-  CLK edge, 29 ns at code 246. xcomp needs 60 to 80 ns at 20 mV of overdrive,
-  so near code 246 the crossover needs more overdrive. Not simulated.
-- The effective sense ratio of 239 comes from this bench's 220 um device drawn
-  as one finger. If the stage draws it as units, the capacitors must be
-  re-centred on the stage's ratio.
+  turns m3 off and is read as -4 uA. At code 128 and ff_hot the valley near
+  the crossover is about -5.2 uA, which reads about 1.5 % high.
+- At ff_hot the sensor loop at -3 uA of sense current has no unity-gain
+  crossing, so the stability bench prints no margin there.
+- Charge in the share window is split and the C_s part of it is lost, so very
+  short pulses (code 10, 39 ns) read low.
 - The lvt PMOS of the csa share gate leaks about 35 nA into VSNS at ff_hot
   (L = 0.7 um keeps it there), which lowers Pc by about 1.5 % at that corner.
-- Sensor and xcomp cost about 1.5 s of CPU per simulated us at tt, which is
-  a large share of the charger's transient budget.
-- The bench starts from zero (uic) and VSNS overshoots to about 1.6 V for the
-  first 15 us. The PD release transient with the real bias block was not
-  checked, and the controller releases the latch about 8 us after PD.
+- xcomp decides 5 to 7 ns after the edge, and the share starts 11 to 18 ns
+  after it (tt and ss_cold). A faster latch, resolved within a fraction of a
+  nanosecond, was decided inside one time step of the whole-charger runs and
+  read about 80 mV high, so its evaluation is slowed on purpose. Both
+  margins can be read from the crossover table (clock, latch outputs, VSNS).
+- The preset joins the five vpre units through a transmission gate, which
+  must settle within the share window. With 2 um and 4 um devices it did not,
+  and Pc read about 4 % low at tt.
