@@ -20,6 +20,11 @@ xdut pvdd 0 vdd 0 clk vref pd nch nch nch nch nch nch nch sw done seg charger
 cdone done 0 10f
 cseg seg 0 10f
 
+* Gear integration, because the trapezoidal method rings on the DPWM's switched nodes, where it took twice the
+* Newton iterations and gave early trips. The charge tolerance is cut to 1 fC because at the default a DPWM latch
+* flipped within one step after a breakpoint. KLU is the faster solver for the whole charger.
+.options klu method=gear chgtol=1e-15
+
 .control
 tran 2n 45u
 let ein = integ(v(pvdd)*i(vipvdd) + v(vdd)*i(vivdd))

@@ -52,7 +52,6 @@ xbreq req VSS VSS VDD VDD req_c sky130_fd_sc_hd__buf_1
 
 * bias and clock phases
 xbias VDD VSS pd_a ib_sns ib_xc ib_dp ib_ir bias
-xphase VDD VSS clk_a pd_a ph1 ph1b ph2 ph2b phasegen
 
 * clock monitor
 xclkmon VDD VSS clk_a pd_a clk_ok clkmon
