@@ -72,6 +72,10 @@ xlatch VDD VSS seg_hold trip req seglatch
 
 * wire-load estimates: 200 um of metal 2 for the clock and PWM runs, 50 um for the rest
 cwclk clk_a VSS 30f
+* The drawn stage has lost its own estimates, so the SW and PVDD straps are carried here while the charger
+* simulates the stage's schematic.
+cwsw SW PVSS 0.5p
+cwpvdd PVDD PVSS 0.5p
 cwpwm pwm_s VSS 30f
 cwpwmn pwm_n VSS 8f
 cwen drv_en VSS 8f
