@@ -102,3 +102,53 @@ The plan was read against the specification before any circuit existed, in passe
      - Breaks verification of win64
      - The window benches preset the reservoir to the duty measured on the PWM line at that corner, run the tracking current through the inductor until the first pulse, and settle for more than three slow time constants. The 0.3-point shift check runs at every corner.
      - Benches ``win16`` and ``win64`` print ``shift_pts`` (rows ``win16_shift`` and ``win64_shift``, every corner). State: shift 0.10 and 0.06 points (N_ch = 16) at ss_cold and ss_hot; open elsewhere, where skipped DPWM pulses disturb one window and not the other.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review, with single runs at the corners where it looked weakest. Its findings R1 to R9 are below, with the repair now in the design and where each stands. Figures named "signoff sim" come from ``signoff sim signoff/divrise.toml BENCH --corner CORNER`` on the schematic netlists of this commit's DPWM and ramp reference, run by hand. Bench time limits bound what CI can finish, so many rows have no CI figure yet (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run, and state
+   * - R1
+     - The DPWM's toggle flip-flop raced with trips near the falling CLK edge, and an untripped pulse lost the next one.
+     - A one-shot at each rising edge clears the trip latch, the pulse is NOR(one-shot, trip), and a pulse that has not tripped ends at the next one-shot. The falling edge plays no part.
+     - Bench ``rampcut`` (rows ``rampcut_missing``, ``rampcut_stray``): at tt no edge without a pulse, no stray pulse, the cut pulse ends at the next one-shot (995 ns) and the next cycle pulses (signoff sim). Bench ``hold128`` (row ``hold128_pulses``) counts every pulse of codes 127 to 129 in the whole charger: 0 bad codes at tt on an intermediate DPWM, not yet on this one. ``dnl_stray_pulses``: 0 in five tt samples.
+   * - R2
+     - Gain 3.45 ns per code and a 16-LSB offset, so code 246 gave a duty of 0.914.
+     - A zero-code replica times a kick that cancels the code-0 charge, and a full-scale replica with the same kick is locked to trip at the next release, so gain and offset follow the array.
+     - Bench ``dnl`` (rows ``dnl_duty_error10``, ``dnl_duty_error128``, ``dnl_duty_error246``, ``dpwm_dnl``, ``dnl_margin246``). Without mismatch, code 10 reads 9.2 to 10.3 LSB and code 246 reads 245.8 to 246.2 LSB over the four corners (DPWM bench of the design, 24 us runs). With five tt mismatch samples: DNL 0.16 to 0.46 LSB in four samples and 1.1 LSB in one (a single cycle off by 4 ns), duty error at code 10 within 2 LSB, at 246 from -7.7 to +3.0 LSB, so the ramp sources' and kick mirrors' mismatch is the open part. ``charge_tt`` has no figure yet (see R4).
+   * - R3
+     - Window presets were undone before the first pulse, and the N_ch = 16 window opened inside a tank transient.
+     - The preset now lets go at the driver enable (7.0 us), with the inductor at its mid-cycle value of the periodic state and the reservoir at code/256 VDD less the tracking drop through the corner's tank resistance. The windows settle two codes. The window bench prints ``settle_pct``, the reservoir's rise against the ideal staircase.
+     - Benches ``win16`` and ``win64`` print ``settle_pct``; no row holds it yet, because no window run of this DPWM has finished (see R4). The comparison of the short settle with the six-code settle at every corner has not been run.
+   * - R4
+     - A whole sign-off took about 116 minutes and 545 CPU-minutes.
+     - KLU is set per deck. The whole-charger and DPWM benches run gear integration with a 1 fC charge tolerance, which the DPWM needs (Design failures). Every long bench has a time limit with ``patience = 1``, so a sign-off ends inside CI's time.
+     - Not met. The charger now costs about 56 s of CPU per simulated microsecond with the extracted stage and 20 to 25 s with the stage's schematic, against 3.9 s in the first cut. Probes of 12 us: without the sensor 30 s/us with the extracted stage and 9.4 s/us with its schematic. So the charger benches simulate the stage's schematic, and most whole-charger rows give no figure inside their limits.
+   * - R5
+     - Crossover outside 1.0 to 1.5 mW at crossings and with mismatch, and no flip at code 230.
+     - Cascoded sensor pair, four-unit replica elements, averager preset to VDD/3 in power-down, segment latch held for eight cycles after the first pulse, and a comparator clocked at the rising edge.
+     - Benches ``crossover``, ``crossover80``, ``crossover230`` (signoff sim, before this DPWM): 1.36, 1.42, 1.51 and 1.16 mW at tt, ss_cold, ss_hot and ff_hot; 1.48 to 1.60 mW over ss_hot's samples. Open: Pc is about 10 % above the middle of the window.
+   * - R6
+     - The measurement tests let 8 of 12 planted mutations through.
+     - Known-answer tests for each survivor, and ``main()`` on synthetic tables.
+     - ``tests/test_measure.py``: each of the eight mutations fails at least one test (applied by hand to a scratch copy).
+   * - R7
+     - Fixed kit paths in the Makefile, scripts and benches.
+     - Every file reaches the kit through ``$PDK_ROOT``; the Makefile passes the Liberty to Yosys.
+     - ``make`` and ``.ci/run``.
+   * - R8
+     - The iref loop's margin left out its sampling lag.
+     - The switched-capacitor loop is gone. The new loop is sampled every two cycles, so its margin is read from a step: the decay of a 1 % step in the code-246 width gives the gain per update g, and L(z) = g/(z - 1) has 90 degrees less asin(g/2) of margin.
+     - Bench ``stability`` (row ``loop_stability``): g = 0.245 and 83 degrees at tt (signoff sim); the sensor loop 57 to 65 degrees over the corners, with no crossing at -3 uA at ff_hot.
+   * - R9
+     - At N_ch = 64 the small segment alone loses about 2 points against both segments.
+     - Not yet addressed.
+     - ``win64`` at every corner; no figure yet.

@@ -87,17 +87,57 @@ Model check fails on narrow multi-finger switches
    Cause: the kit's nfet_01v8 model stops with a fatal parameter check at the ss corner for 0.42 um fingers from four fingers up.
    Fix: wide array switches are repeated pairs of fingers.
 
-Crossover reads high codes low (open)
-   Cause: the sensor's output at zero sense current carries about +0.14 uA that flows only while the high side is on, so it grows with the duty, and charge that arrives during the share window is split and partly lost. At code 230 the segment did not flip within the bench's ramp to 1.8 mW at tt, ss_cold and ff_hot.
-   Fix: open. A cascode on the input pair's drains, or a trimmed extra sink, is the first thing to try. Listed in ``signoff/pending``.
+Crossover reads high codes low
+   Cause: the sensor's output carried about +0.14 uA that flowed only while the high side was on, and a continuous comparator watched a peak that lasts 86 ns at code 246.
+   Fix: cascodes on the pair's drains cut the duty-dependent offset to +0.026 uA at tt, and a comparator clocked at the rising edge reads the held peak at every code. Code 230 is not judged again yet.
 
 Crossover above 1.5 mW in two mismatch samples (open)
    Cause: the chopper covers the input pair only, not the sense FET, its replica chain or the bias sinks. The output offset is about 1 mV at SNS for one sigma (tt_mm, 30 sensors), against a three-sigma target of 0.7 mV.
    Fix: open. Listed in ``signoff/pending``.
 
-Big segment enabled during start-up (open)
-   Cause: from its discharged start the averager overshoots to about 1.6 V for roughly 15 us after the first pulses, and the segment latch is released at wake, 6 us after PD. At ff_hot in the N_ch = 64 run the big segment switched on 12 us after release.
-   Fix: open. Holding the latch's set input until the averager has settled, or starting the averager from V_r, are the candidates. Listed in ``signoff/pending``.
+Big segment enabled during start-up
+   Cause: from its discharged start the averager overshot to about 1.6 V for roughly 15 us after the first pulses, and the segment latch was released at wake.
+   Fix: power-down presets the averager to VDD/3, next to V_r, and the controller holds the latch's set input for eight falling edges after the first pulse.
+
+Clocked comparator decided inside one time step
+   Cause: a crossover latch that resolved in 0.3 ns was decided within one 0.4 to 0.5 ns step of the whole-charger run and read about 80 mV high.
+   Fix: a long tail and 40 fF on each pair drain slow the decision to 5 to 7 ns, and the averager's share is delayed to about 15 ns after the edge.
+
+Averager preset gate read Pc low
+   Cause: a 2/4 um gate that joined the preset units lagged during the share, so Pc read about 4 % low at tt.
+   Fix: an 8/16 um gate.
+
+Cascodes cut the sensor loop's margin
+   Cause: the pair's cascodes added a pole, and the margin fell to 38.9 degrees at tt.
+   Fix: 150 fF at d1 instead of 75 fF.
+
+Clock monitor dropped its output after the first edge at ff_hot
+   Cause: with the middle delay stage at L = 4 um the first refresh reached only 0.82 V.
+   Fix: L = 8 um gives a 3.4 ns refresh pulse at ff_hot.
+
+SW rises above the supply after a clock stop (open)
+   Cause: when the monitor opens both switches, 21 to 31 mA of reverse inductor current returns to PVDD through the high side's drain junction for about 2 us, and SW reaches 2.5 to 2.8 V.
+   Fix: open. A low-side turn-off that waits for the current to reach zero is the candidate.
+
+Contacts outside li on the stage's switch strips
+   Cause: the contacts covered the whole source and drain strip, past a short li piece.
+   Fix: the li strip covers the full span of contacts.
+
+Big segment drawn 3.4 % too wide
+   Cause: a mirrored 20, sense, 20 order gave 30 big units.
+   Fix: 19 units on the right, which leaves the big centroid 2.2 um off the small one.
+
+Too few channel tracks in the stage layout
+   Cause: a 0.6 um pitch and wide keep-outs left 29 tracks for 31 nets.
+   Fix: 0.5 um pitch and a 0.6 um keep-out.
+
+Extracted stage and sensor slow the charger (open)
+   Cause: Magic extracts the stage's 612 fingers as devices, against 61 in the schematic, and the cascoded sensor more than doubles the Newton iterations per step. Probes of 12 us of the whole charger at tt took 677 s with both, 357 s without the sensor and 125 s without the sensor on the stage's schematic.
+   Fix: open. The charger benches simulate the stage's schematic for now, and the long benches stop at their time limits.
+
+Gate-level controller enables the drivers early (open)
+   Cause: not found. In the control-power bench the synthesised controller, simulated as kit-cell transistors, enabled the drivers 2.3 to 2.8 us after PD release, where the RTL and the same netlist in Icarus with the kit's Verilog models take 5.8 us.
+   Fix: open. Listed in ``signoff/pending``.
 
 Sign-off run time
    Cause: the N_ch = 64 window runs 584 us at each corner, because three slow time constants of the overdamped tank take up to 327 us at ss_hot, and the DNL bench needs gear integration for 24 runs of 248 us. The first whole sign-off run took about 116 minutes on 8 cores.
