@@ -57,8 +57,9 @@ The DPWM and its ramp reference were redesigned after the first cut's review (re
 | Code-246 width less 246 LSB, five samples (LSB) | within 2 | -7.7 to +3.0 | | | |
 | Stray DPWM pulses, DNL bench | 0 | 0 | | | |
 | Ramp cut for one cycle: edges without a pulse | 0 | 0 | 0 | | |
-| Ramp reference loop, margin from a step (degrees) | at least 45 | 83 | | | |
+| Ramp reference loop, margin from a step (degrees) | at least 45 | 83 | no ratio | no ratio | |
 | Stage alone, extracted, N_ch = 16 window (%) | at least 85 | 96.17 | 95.75 | 95.52 | 96.10 |
+| PD release to the first valid code-10 pulse (us) | at most 10 | 6.00 | 6.01 | 6.01 | 6.00 |
 | Power-down current, CLK running (uA) | at most 2 | | | | 0.22 empty, 0.12 full |
 | Crossover input power, before this DPWM (mW) | 1.0 to 1.5 | 1.36 | 1.42 | 1.51, samples 1.48 to 1.60 | 1.16 |
 
