@@ -61,6 +61,7 @@ The DPWM and its ramp reference were redesigned after the first cut's review (re
 | Stage alone, extracted, N_ch = 16 window (%) | at least 85 | 96.17 | 95.75 | 95.52 | 96.10 |
 | PD release to the first valid code-10 pulse (us) | at most 10 | 6.00 | 6.01 | 6.01 | 6.00 |
 | Power-down current, CLK running (uA) | at most 2 | | | | 0.22 empty, 0.12 full |
+| Control power, VDD pin (uW) | at most 160 | 73.5 | | | |
 | Crossover input power, before this DPWM (mW) | 1.0 to 1.5 | 1.36 | 1.42 | 1.51, samples 1.48 to 1.60 | 1.16 |
 
 The code-width rows come from 24 us runs of the DPWM and its reference with a bench clock (not a configured bench), and the stage16 row from the stage's own sign-off, which passes DRC, LVS and its row at every corner. The whole charger now costs about 25 s of CPU per simulated microsecond with the stage's schematic, so no window, whole charge, crossover or clock-stop run of this DPWM has finished. The model, the logic bench and the flow are not built yet.
