@@ -139,6 +139,6 @@ Gate-level controller enables the drivers early (open)
    Cause: not found. In the control-power bench the synthesised controller, simulated as kit-cell transistors, enabled the drivers 2.3 to 2.8 us after PD release, where the RTL and the same netlist in Icarus with the kit's Verilog models take 5.8 us.
    Fix: open. Listed in ``signoff/pending``.
 
-Sign-off run time
-   Cause: the N_ch = 64 window runs 584 us at each corner, because three slow time constants of the overdamped tank take up to 327 us at ss_hot, and the DNL bench needs gear integration for 24 runs of 248 us. The first whole sign-off run took about 116 minutes on 8 cores.
-   Fix: open. The N_ch = 64 bench is stopped at 40 minutes, which bounds CI near 95 minutes but leaves that row without a figure in CI. Listed in ``signoff/pending``.
+Sign-off run time (open)
+   Cause: the first whole sign-off run took about 116 minutes on 8 cores, most of it in the N_ch = 64 window and the DNL runs. The repaired DPWM and ramp reference, with the gear method and the 1 fC charge tolerance that they need, the cascoded sensor and the extracted stage then raised the charger's cost to about 56 s of CPU per simulated microsecond, against 3.9 s.
+   Fix: open. The charger benches simulate the stage's schematic (about 25 s per microsecond), KLU is set per deck, the windows settle two codes instead of six, and every long bench has a time limit with ``patience = 1``, so a whole sign-off ends inside CI's two hours. The benches that cannot finish inside their limits leave their rows in ``signoff/pending``.
