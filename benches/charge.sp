@@ -25,20 +25,22 @@ cseg seg 0 10f
 
 * Gear integration, because the trapezoidal method rings on the DPWM's switched nodes, where it took twice the
 * Newton iterations and gave early trips. The charge tolerance is cut to 1 fC because at the default a DPWM latch
-* flipped within one step after a breakpoint. KLU is the faster solver for the whole charger, but not for the
-* gate-level benches, which run without it.
-.options klu method=gear chgtol=1e-15
+* flipped within one step after a breakpoint. The default sparse solver, not KLU: from power-down to the driver
+* enable KLU took 11 Newton iterations a time point against 4 (40 against 2 in power-down), in a 10 us probe of
+* hold128 at tt, and the same iterations once the stage switched.
+.options method=gear chgtol=1e-15
 
 .control
-tran 2n 312u
+* The drivers enable at 7.0 us and DONE follows 236 cycles later, near 244.5 us; 252 us leaves seven cycles after it.
+tran 2n 252u
 let ein = integ(v(pvdd)*i(vipvdd) + v(vdd)*i(vivdd))
 set wr_singlescale
 set wr_vecnames
 wrdata charge.txt v(clk) v(xdut.xstage.gate_p_small) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(xdut.drv_en) v(done) v(vc) i(vil) ein
 
 * both switches must be off once DONE has held its code
-meas tran vc_end find v(vc) at=311u
-meas tran high_gate_end find v(xdut.xstage.gate_p_small) at=311u
-meas tran low_gate_end find v(xdut.xstage.gate_n_small) at=311u
+meas tran vc_end find v(vc) at=251u
+meas tran high_gate_end find v(xdut.xstage.gate_p_small) at=251u
+meas tran low_gate_end find v(xdut.xstage.gate_n_small) at=251u
 .endc
 .end

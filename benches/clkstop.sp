@@ -25,9 +25,10 @@ cseg seg 0 10f
 
 * Gear integration, because the trapezoidal method rings on the DPWM's switched nodes, where it took twice the
 * Newton iterations and gave early trips. The charge tolerance is cut to 1 fC because at the default a DPWM latch
-* flipped within one step after a breakpoint. KLU is the faster solver for the whole charger, but not for the
-* gate-level benches, which run without it.
-.options klu method=gear chgtol=1e-15
+* flipped within one step after a breakpoint. The default sparse solver, not KLU: from power-down to the driver
+* enable KLU took 11 Newton iterations a time point against 4 (40 against 2 in power-down), in a 10 us probe of
+* hold128 at tt, and the same iterations once the stage switched.
+.options method=gear chgtol=1e-15
 
 .control
 tran 2n 37u
