@@ -91,6 +91,11 @@ Crossover reads high codes low
    Cause: the sensor's output carried about +0.14 uA that flowed only while the high side was on, and a continuous comparator watched a peak that lasts 86 ns at code 246.
    Fix: cascodes on the pair's drains cut the duty-dependent offset to +0.026 uA at tt, and a comparator clocked at the rising edge reads the held peak at every code. Code 230 is not judged again yet.
 
+DPWM gain moves with mismatch (open)
+   Cause: the array's ramp source, the full-scale replica's source and their kick mirrors are separate devices, and their mismatch moves the array's gain against the replica's by about 1.4 % for one sigma: over tt's five samples the duty error reads -1.9 to -0.2 LSB at code 10, -4.8 to +1.8 at code 128 and -7.6 to +3.1 at code 246 (a 26 us run of the DPWM and its reference holding codes 10, 128 and 246, not a configured bench).
+   Attempts: (1) series-stacked ramp sources broke the code-0 cancellation and were taken out; (2) kick mirrors of 2/1 um instead of 1/0.5 um took sigma at code 246 from 3.9 to 3.4 LSB and at code 10 from 0.64 to 0.33 LSB, so the kick is not the main term; (3) ramp-source halves of four times the area (24/16 um) took sigma to 1.06 LSB at code 128 and 2.4 LSB at code 246, but the first pulse after PD release grew to 70 LSB because the preset no longer matched the larger sources. None is in the design; the DPWM in the charger is the one the whole-charger runs use.
+   Fix: open. Sources of about 25 times the area, with the preset retuned, are the next step; listed in ``signoff/pending``.
+
 Crossover above 1.5 mW in two mismatch samples (open)
    Cause: the chopper covers the input pair only, not the sense FET, its replica chain or the bias sinks. The output offset is about 1 mV at SNS for one sigma (tt_mm, 30 sensors), against a three-sigma target of 0.7 mV.
    Fix: open. Listed in ``signoff/pending``.
@@ -131,14 +136,26 @@ Too few channel tracks in the stage layout
    Cause: a 0.6 um pitch and wide keep-outs left 29 tracks for 31 nets.
    Fix: 0.5 um pitch and a 0.6 um keep-out.
 
-Extracted stage and sensor slow the charger (open)
-   Cause: Magic extracts the stage's 612 fingers as devices, against 61 in the schematic, and the cascoded sensor more than doubles the Newton iterations per step. Probes of 12 us of the whole charger at tt took 677 s with both, 357 s without the sensor and 125 s without the sensor on the stage's schematic.
-   Fix: open. The charger benches simulate the stage's schematic for now, and the long benches stop at their time limits.
+Extracted stage slows the charger (open)
+   Cause: Magic extracts the stage's 612 fingers as devices, against 61 in the schematic. Probes of 12 us of the whole charger at tt took 677 s with the extracted stage and 357 s without the sensor; most of the sensor's share there was KLU's stall in power-down (next entry), not the sensor itself.
+   Fix: open. The charger benches simulate the stage's schematic for now.
+
+KLU stalls the whole charger in power-down
+   Cause: with KLU, the whole charger took about 40 Newton iterations a time point in power-down and 11 from PD release to the driver enable, against 2 and 4 with the default sparse solver (10 us probes of hold128 at tt, ``rusage``). Cutting the sensor's SNS port from the stage, or a 1 Mohm from SNS to VDD, brought KLU under 3 in power-down, so the stall comes from the solver on the nodes that power-down parks at VDD, where every device has zero drain-source voltage. Once the stage switched, both solvers took the same 4.4 iterations a point and gave code-127 pulse widths within 0.04 ns.
+   Fix: the whole-charger benches run on the default solver. It saves about 48,000 iterations, some 170 s of CPU, in every run.
+
+Larger maximum step gave a runt high-side pulse
+   Cause: at a 5 ns maximum step the whole charger drove the small high-side gate to 0 V for 0.6 ns at the driver enable, 4 ns after the code-127 pulse had ended; at 2 ns the gate stays above 1.79 V there (hold128 probe at tt, 10 us). The step would have cut the run's CPU by about 13 %.
+   Fix: the benches keep the 2 ns step.
+
+Device bypass moved the pulse widths
+   Cause: ``.options bypass=1`` cut the load time by 37 % but shortened the code-127 high-side pulses from 495.6 to 457.8 ns (hold128 probe at tt), and with KLU it more than doubled the Newton iterations.
+   Fix: not used.
 
 Gate-level controller enables the drivers early (open)
    Cause: not found. In the control-power bench the synthesised controller, simulated as kit-cell transistors, enabled the drivers 2.3 to 2.8 us after PD release, where the RTL and the same netlist in Icarus with the kit's Verilog models take 5.8 us.
    Fix: open. Listed in ``signoff/pending``.
 
 Sign-off run time (open)
-   Cause: the first whole sign-off run took about 116 minutes on 8 cores, most of it in the N_ch = 64 window and the DNL runs. The repaired DPWM and ramp reference, with the gear method and the 1 fC charge tolerance that they need, the cascoded sensor and the extracted stage then raised the charger's cost to about 56 s of CPU per simulated microsecond, against 3.9 s.
-   Fix: open. The charger benches simulate the stage's schematic (about 25 s per microsecond), KLU is set per deck, the windows settle two codes instead of six, and every long bench has a time limit with ``patience = 1``, so a whole sign-off ends inside CI's two hours. The benches that cannot finish inside their limits leave their rows in ``signoff/pending``.
+   Cause: the first whole sign-off run took about 116 minutes on 8 cores, most of it in the N_ch = 64 window and the DNL runs. The repaired DPWM and ramp reference need the gear method, the 1 fC charge tolerance and the 2 ns step, and the whole charger now costs about 4,600 Newton iterations and 17 s of CPU per simulated microsecond once the stage switches, with about 1,000 accepted points a microsecond: some 360 within 15 ns of each rising CLK edge, where the DPWM, its reference and the stage switch in sequence, and 170 at the PWM's fall. Power-down and the wake add about 100 s to every run.
+   Fix: open. Three attempts are recorded above: the default solver instead of KLU (kept), a 5 ns maximum step (a runt pulse, not kept) and device bypass (pulse widths moved, not kept). The charge, win16, hold128 and clock-stop benches run to the end; win64, the crossover benches and dnl stop at a 1-minute limit, and their rows stand in ``signoff/pending``.

@@ -41,7 +41,12 @@ xbc6 code_c6 VSS VSS VDD VDD code6 sky130_fd_sc_hd__buf_1
 xbc7 code_c7 VSS VSS VDD VDD code7 sky130_fd_sc_hd__buf_1
 * PD gates the driver enable directly, so the switches open before the controller has reset.
 * The clock monitor gates it too, so a stopped CLK opens both switches without PD.
-xben pd_b drven_c clk_ok VSS VSS VDD VDD drv_en sky130_fd_sc_hd__and3b_2
+* The enable passes a latch that is open only while PWM is low, so an enable that arrives inside a pulse (a wake at a
+* start code above 128, or CLK back after a stop) waits for the next whole pulse instead of cutting a runt from this
+* one; the AND lets a disable through at once.
+xben pd_b drven_c clk_ok VSS VSS VDD VDD en_req sky130_fd_sc_hd__and3b_2
+xenl en_req pwm VSS VSS VDD VDD en_held sky130_fd_sc_hd__dlxtn_1
+xenb en_req en_held VSS VSS VDD VDD drv_en sky130_fd_sc_hd__and2_2
 xbseg segen_c VSS VSS VDD VDD seg_en sky130_fd_sc_hd__buf_2
 xbhold seghold_c VSS VSS VDD VDD seg_hold sky130_fd_sc_hd__buf_1
 xbdone done_c VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
@@ -79,6 +84,8 @@ cwpvdd PVDD PVSS 0.5p
 cwpwm pwm_s VSS 30f
 cwpwmn pwm_n VSS 8f
 cwen drv_en VSS 8f
+cwenr en_req VSS 3f
+cwenh en_held VSS 3f
 cwok clk_ok VSS 8f
 cwseg seg_en VSS 8f
 cwreq req VSS 8f
