@@ -32,6 +32,8 @@ cseg seg 0 10f
 
 .control
 * The drivers enable at 7.0 us and DONE follows 236 cycles later, near 244.5 us; 252 us leaves seven cycles after it.
+* Only the vectors that the measurements read are kept: a whole-charger run that keeps every node needs about 4 GB.
+save v(pvdd) i(vipvdd) v(vdd) i(vivdd) v(clk) v(xdut.xstage.gate_p_small) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(xdut.drv_en) v(done) v(vc) i(vil) v(xdut.xstage.gate_n_small)
 tran 2n 252u
 let ein = integ(v(pvdd)*i(vipvdd) + v(vdd)*i(vivdd))
 set wr_singlescale

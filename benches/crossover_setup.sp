@@ -28,6 +28,8 @@ cseg seg 0 10f
 .options method=gear chgtol=1e-15
 
 .control
+* Only the vectors that the measurements read are kept: a whole-charger run that keeps every node needs about 4 GB.
+save v(pvdd) i(vipvdd) v(vdd) i(vivdd) v(xdut.req) v(seg) i(vil) v(xdut.vsns) v(xdut.trip) v(xdut.seg_hold) v(xdut.clk_a) v(vref) v(xdut.xxcomp.outm) v(xdut.xxcomp.outp) v(xdut.xxcomp.clke)
 tran 2n 45u
 let ein = integ(v(pvdd)*i(vipvdd) + v(vdd)*i(vivdd))
 set wr_singlescale

@@ -19,6 +19,8 @@ cdone done 0 10f
 cseg seg 0 10f
 
 .control
+* Only the vectors that the measurements read are kept: a whole-charger run that keeps every node needs about 4 GB.
+save v(vdd) i(vivdd) v(pvdd) i(vipvdd) v(seg)
 tran 2n 31u
 * VDD pin alone over ten whole cycles, once the big segment has joined
 let control = v(vdd)*i(vivdd)

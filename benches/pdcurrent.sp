@@ -34,6 +34,8 @@ cseg_full seg_full 0 10f
 .ic v(vc)=0 v(vout)=0 v(vc_full)={246/256*vdd} v(vout_full)={246/256*vdd}
 
 .control
+* Only the vectors that the measurements read are kept: a whole-charger run that keeps every node needs about 4 GB.
+save i(viempty_p) i(viempty_v) i(vil) i(vifull_p) i(vifull_v) i(vil_full)
 tran 5n 12u
 * draw from the pins and from the reservoir, over six whole cycles after settling
 * A reservoir that gains charge still counts, as its magnitude, to stay on the safe side.

@@ -25,6 +25,8 @@ cseg seg 0 10f
 .options method=gear chgtol=1e-15
 
 .control
+* Only the vectors that the measurements read are kept: a whole-charger run that keeps every node needs about 4 GB.
+save v(pd) v(xdut.xstage.gate_p_small)
 tran 2n 26u
 set wr_singlescale
 set wr_vecnames

@@ -26,6 +26,8 @@ cseg seg 0 10f
 .options method=gear chgtol=1e-15
 
 .control
+* Only the vectors that the measurements read are kept: a whole-charger run that keeps every node needs about 4 GB.
+save v(pd) v(xdut.xstage.gate_p_small) v(xdut.code7) v(xdut.code6) v(vc) v(xdut.vsns) i(vil)
 tran 2n 219u
 set wr_singlescale
 set wr_vecnames

@@ -74,6 +74,7 @@ set wr_singlescale
 set wr_vecnames
 * gear, as in the DNL bench
 option method=gear chgtol=1e-15
+save v(clk_ramp) v(pwm_ramp)
 tran 1n 60u 0 4n
 wrdata step.txt v(clk_ramp) v(pwm_ramp)
 .endc

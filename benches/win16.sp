@@ -32,6 +32,8 @@ cseg seg 0 10f
 .options method=gear chgtol=1e-15
 
 .control
+* Only the vectors that the measurements read are kept: a whole-charger run that keeps every node needs about 4 GB.
+save v(pvdd) i(vipvdd) v(vdd) i(vivdd) v(clk) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(vc) i(vil) v(seg)
 tran 2n 121u
 let ein = integ(v(pvdd)*i(vipvdd) + v(vdd)*i(vivdd))
 set wr_singlescale

@@ -145,8 +145,12 @@ KLU stalls the whole charger in power-down
    Fix: the whole-charger benches run on the default solver. It saves about 48,000 iterations, some 170 s of CPU, in every run.
 
 Larger maximum step gave a runt high-side pulse
-   Cause: at a 5 ns maximum step the whole charger drove the small high-side gate to 0 V for 0.6 ns at the driver enable, 4 ns after the code-127 pulse had ended; at 2 ns the gate stays above 1.79 V there (hold128 probe at tt, 10 us). The step would have cut the run's CPU by about 13 %.
+   Cause: at a 5 ns maximum step the whole charger drove the small high-side gate to 0 V for 0.6 ns at the driver enable, 4 ns after the code-127 pulse had ended; at 2 ns the gate stays above 1.79 V there (hold128 probe at tt, 10 us). The step would have cut the run's CPU by about 13 %. The same race is real at the ss corners at 2 ns (next entry).
    Fix: the benches keep the 2 ns step.
+
+Runt high-side pulse at the driver enable
+   Cause: the controller enables the drivers at a falling CLK edge, and with the code at 127 the pulse at ss_cold and ss_hot runs about 7 ns past that edge (507 ns from 12 ns after the rising edge), so the stage saw EN rise inside a pulse and switched a 14 ns runt: hold128 counted 17 pulses at code 127 (signoff sim at ss_cold and ss_hot, before the fix). A wake at code 10 never meets it; CLK coming back after a stop at a high code would.
+   Fix: the enable passes a kit latch that is open only while PWM is low, and an AND with the request lets a disable through at once.
 
 Device bypass moved the pulse widths
    Cause: ``.options bypass=1`` cut the load time by 37 % but shortened the code-127 high-side pulses from 495.6 to 457.8 ns (hold128 probe at tt), and with KLU it more than doubled the Newton iterations.
