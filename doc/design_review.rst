@@ -119,7 +119,7 @@ The first cut was read as a design review, with single runs at the corners where
    * - R1
      - The DPWM's toggle flip-flop raced with trips near the falling CLK edge, and an untripped pulse lost the next one.
      - A one-shot at each rising edge clears the trip latch, the pulse is NOR(one-shot, trip), and a pulse that has not tripped ends at the next one-shot. The falling edge plays no part.
-     - Bench ``rampcut`` (rows ``rampcut_missing``, ``rampcut_stray``): at tt no edge without a pulse, no stray pulse, the cut pulse ends at the next one-shot (995 ns) and the next cycle pulses (signoff sim). Bench ``hold128`` (row ``hold128_pulses``) counts every pulse of codes 127 to 129 in the whole charger: 0 bad codes at tt on an intermediate DPWM, not yet on this one. ``dnl_stray_pulses``: 0 in five tt samples.
+     - Bench ``rampcut`` (rows ``rampcut_missing``, ``rampcut_stray``): at tt no edge without a pulse, no stray pulse, the cut pulse ends at the next one-shot (995 ns) and the next cycle pulses (signoff sim). Bench ``hold128`` (row ``hold128_pulses``) counts every pulse of codes 127 to 129 in the whole charger: 0 bad codes at all four corners (signoff sim), after the driver enable was made to wait for PWM low; before that, ss_cold and ss_hot counted a 14 ns runt at the enable (Design failures). ``dnl_stray_pulses``: 0 in five tt samples.
    * - R2
      - Gain 3.45 ns per code and a 16-LSB offset, so code 246 gave a duty of 0.914.
      - A zero-code replica times a kick that cancels the code-0 charge, and a full-scale replica with the same kick is locked to trip at the next release, so gain and offset follow the array.
@@ -127,11 +127,11 @@ The first cut was read as a design review, with single runs at the corners where
    * - R3
      - Window presets were undone before the first pulse, and the N_ch = 16 window opened inside a tank transient.
      - The preset now lets go at the driver enable (7.0 us), with the inductor at its mid-cycle value of the periodic state and the reservoir at code/256 VDD less the tracking drop through the corner's tank resistance. The windows settle two codes. The window bench prints ``settle_pct``, the reservoir's rise against the ideal staircase.
-     - Benches ``win16`` and ``win64`` print ``settle_pct``; no row holds it yet, because no window run of this DPWM has finished (see R4). The comparison of the short settle with the six-code settle at every corner has not been run.
+     - Rows ``win16_settle`` and ``win64_settle`` (at most 5 %, 0.2 LSB over the N_ch = 16 window). win16 by hand: -27.8 % at tt, -47.4 % at ss_hot, -17.3 % at ff_hot, where the big segment never enables in the window (``win16_segment_on`` missed) and the tank runs on the small segment's resistance, and -7.4 % at ss_cold, where it enables. Not met; win64 has no figure (see R4), and the comparison with the six-code settle has not been run.
    * - R4
      - A whole sign-off took about 116 minutes and 545 CPU-minutes.
-     - KLU is set per deck. The whole-charger and DPWM benches run gear integration with a 1 fC charge tolerance, which the DPWM needs (Design failures). Every long bench has a time limit with ``patience = 1``, so a sign-off ends inside CI's time.
-     - Not met. The charger now costs about 56 s of CPU per simulated microsecond with the extracted stage and 20 to 25 s with the stage's schematic, against 3.9 s in the first cut. Probes of 12 us: without the sensor 30 s/us with the extracted stage and 9.4 s/us with its schematic. So the charger benches simulate the stage's schematic, and most whole-charger rows give no figure inside their limits.
+     - The whole-charger benches run on the default sparse solver: KLU took about 40 Newton iterations a point in power-down and 11 up to the driver enable, against 2 and 4. The benches keep only the vectors they measure (a run that kept every node took about 4 GB, and two runs were killed for memory). The step stays 2 ns and device bypass stays off (Design failures). win16, hold128 and clkstop run to the end; charge, win64, the crossover benches, dnl and release_cut stop at 1-minute limits.
+     - Not met. The whole charger costs about 17 s of CPU per simulated microsecond once the stage switches, about 1,000 accepted points and 4,600 iterations a microsecond, a third of the points within 15 ns of each rising CLK edge. The README gives the CI wall time and CPU-minutes.
    * - R5
      - Crossover outside 1.0 to 1.5 mW at crossings and with mismatch, and no flip at code 230.
      - Cascoded sensor pair, four-unit replica elements, averager preset to VDD/3 in power-down, segment latch held for eight cycles after the first pulse, and a comparator clocked at the rising edge.

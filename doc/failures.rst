@@ -96,6 +96,10 @@ DPWM gain moves with mismatch (open)
    Attempts: (1) series-stacked ramp sources broke the code-0 cancellation and were taken out; (2) kick mirrors of 2/1 um instead of 1/0.5 um took sigma at code 246 from 3.9 to 3.4 LSB and at code 10 from 0.64 to 0.33 LSB, so the kick is not the main term; (3) ramp-source halves of four times the area (24/16 um) took sigma to 1.06 LSB at code 128 and 2.4 LSB at code 246, but the first pulse after PD release grew to 70 LSB because the preset no longer matched the larger sources. None is in the design; the DPWM in the charger is the one the whole-charger runs use.
    Fix: open. Sources of about 25 times the area, with the preset retuned, are the next step; listed in ``signoff/pending``.
 
+Big segment not enabled in the N_ch = 16 window (open)
+   Cause: not found. In win16 the input is about 1.95 mW at tt, above the crossover, but the averager rose to 0.95 V by 14 us and fell back to 0.77 V by 24 us, below VREF, so SEG stayed low at tt, ss_hot and ff_hot and the tank ran on the small segment's resistance; at ss_cold the segment enabled and the window settled to -7.4 % (signoff sim, win16, and a 24 us copy of it at tt with the sensor's nodes saved). The first suspect is the sensor's share and reset, from about 15 ns after the rising edge, against a sense window that opens about 11 ns after it.
+   Fix: open. Listed in ``signoff/pending``.
+
 Crossover above 1.5 mW in two mismatch samples (open)
    Cause: the chopper covers the input pair only, not the sense FET, its replica chain or the bias sinks. The output offset is about 1 mV at SNS for one sigma (tt_mm, 30 sensors), against a three-sigma target of 0.7 mV.
    Fix: open. Listed in ``signoff/pending``.

@@ -47,10 +47,18 @@ The code rises by exactly one after N_ch complete cycles. Once the input power s
 
 ## Results
 
-The DPWM and its ramp reference were redesigned after the first cut's review (reset-then-set pulse logic, a kicked zero-code replica and a full-scale replica loop, see `doc/dpwm.rst`), the stage is drawn, the sensor is cascoded and its comparator clocked, and the clock monitor is added. The figures below come from hand runs of `signoff sim signoff/divrise.toml BENCH --corner CORNER` and `signoff sim signoff/stage.toml stage16`, on schematics, on this commit unless a row says otherwise. A range is the spread over five mismatch samples. They are not CI figures: at the charger's present cost most benches cannot finish inside CI's time, so CI stops them at their limits and their rows stand in `signoff/pending` with these figures.
+The DPWM and its ramp reference were redesigned after the first cut's review (reset-then-set pulse logic, a kicked zero-code replica and a full-scale replica loop, see `doc/dpwm.rst`), the stage is drawn, the sensor is cascoded and its comparator clocked, the clock monitor is added, and the driver enable now waits for PWM low. All charger figures are on the stage's schematic, not its extraction; the stage16 row alone is on the extracted stage. The figures below are hand runs of `signoff sim signoff/divrise.toml BENCH --corner CORNER` (and `signoff sim signoff/stage.toml stage16`): win16 at ss_cold and ss_hot, hold128 at ss_cold, ss_hot and ff_hot and clkstop on commit dbf577d, win16 at tt and ff_hot on 5876fb4 and hold128 at tt on 05d9a84 (the same circuits but for the driver-enable latch, which at these codes acts before the window opens), and the other rows on acacf75, whose DPWM, ramp reference, sensor and stage are the ones here. A range is the spread over five mismatch samples. CI runs every row again; the rows CI cannot finish stand in `signoff/pending` with these figures.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
+| N_ch = 16 window efficiency (%) | at least 85 | 89.99 | 92.21 | 85.06 | 91.30 |
+| Window figure shift, one step later (points) | at most 0.3 | 1.58 | 0.14 | 0.52 | 1.10 |
+| SEG when the N_ch = 16 window opens (V) | at least 0.9 | 0.00 | 1.62 | 0.00 | 0.00 |
+| Staircase settle over the N_ch = 16 window (%) | within 5 | -27.8 | -7.4 | -47.4 | -17.3 |
+| Codes 127 to 129 without exactly 16 pulses | 0 | 0 | 0 | 0 | 0 |
+| Clock stop: time the stage stays enabled (us) | 1.5 to 6 | 3.27 | 4.42 | 4.14 | 2.51 |
+| Clock stop: reservoir charge lost in 20 us (nC) | at most 200 | 55.3 | 83.6 | 72.5 | 31.7 |
+| Clock stop: both switches off after 6 us | gates off | met | met | met | met |
 | DPWM DNL, codes 10 to 246 (LSB) | at most 0.5 | 0.16 to 0.46, one sample 1.11 | | | |
 | Code-10 width less 10 LSB, no mismatch (LSB) | within 2 | -0.6 | 0.0 | | -0.8 |
 | Code-246 width less 246 LSB, no mismatch (LSB) | within 2 | -0.1 | 0.0 to +1.0 (settling at 24 us) | -0.2 | 0.0 |
@@ -64,7 +72,7 @@ The DPWM and its ramp reference were redesigned after the first cut's review (re
 | Control power, VDD pin (uW) | at most 160 | 73.5 | | | |
 | Crossover input power, before this DPWM (mW) | 1.0 to 1.5 | 1.36 | 1.42 | 1.51, samples 1.48 to 1.60 | 1.16 |
 
-The code-width rows come from 24 us runs of the DPWM and its reference with a bench clock (not a configured bench), and the stage16 row from the stage's own sign-off, which passes DRC, LVS and its row at every corner. The whole charger now costs about 25 s of CPU per simulated microsecond with the stage's schematic, so no window, whole charge, crossover or clock-stop run of this DPWM has finished. The model, the logic bench and the flow are not built yet.
+The code-width rows come from 24 us runs of the DPWM and its reference with a bench clock (not a configured bench), and the stage16 row from the stage's own sign-off, which passes DRC, LVS and its row at every corner. The big segment does not enable in the N_ch = 16 window at three corners (`doc/failures.rst`), which is why the shift and settle rows miss there. The whole charge at tt did not finish in 100 minutes by hand, and the model, the logic bench and the flow are not built yet.
 
 ## Set-up
 
