@@ -47,18 +47,21 @@ The code rises by exactly one after N_ch complete cycles. Once the input power s
 
 ## Results
 
-The DPWM and its ramp reference were redesigned after the first cut's review (reset-then-set pulse logic, a kicked zero-code replica and a full-scale replica loop, see `doc/dpwm.rst`), the stage is drawn, the sensor is cascoded and its comparator clocked, the clock monitor is added, and the driver enable now waits for PWM low. All charger figures are on the stage's schematic, not its extraction; the stage16 row alone is on the extracted stage. The figures below are hand runs of `signoff sim signoff/divrise.toml BENCH --corner CORNER` (and `signoff sim signoff/stage.toml stage16`): win16 at ss_cold and ss_hot, hold128 at ss_cold, ss_hot and ff_hot and clkstop on commit dbf577d, win16 at tt and ff_hot on 5876fb4 and hold128 at tt on 05d9a84 (the same circuits but for the driver-enable latch, which at these codes acts before the window opens), and the other rows on acacf75, whose DPWM, ramp reference, sensor and stage are the ones here. A range is the spread over five mismatch samples. CI runs every row again; the rows CI cannot finish stand in `signoff/pending` with these figures.
+The DPWM and its ramp reference were redesigned after the first cut's review (reset-then-set pulse logic, a kicked zero-code replica and a full-scale replica loop, see `doc/dpwm.rst`), the stage is drawn, the sensor is cascoded and its comparator clocked, the clock monitor is added, and the driver enable now waits for PWM low. All charger figures are on the stage's schematic, not its extraction; the stage16 row alone is on the extracted stage. Rows marked CI come from the CI run of commit 60b04e7 (`.ci/run` in a fresh clone, 8 cores): it took 4253 s of wall time, and its 99 simulation runs took about 440 minutes summed, one ngspice thread each, from the start and end times of their run folders, because report.json gives each check's wall time only (3540 s for the charger's rows, 551 s for the stage's). That is over the 30-minute aim and the 240 CPU-minutes of the first cut's review (`signoff/pending`, `ci_time`). The other rows are hand runs of `signoff sim signoff/divrise.toml BENCH --corner CORNER` (and `signoff sim signoff/stage.toml stage16`) on acacf75, whose DPWM, ramp reference, sensor and stage are the ones here. A range is the spread over five mismatch samples. The rows CI cannot finish stand in `signoff/pending` with these figures.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| N_ch = 16 window efficiency (%) | at least 85 | 89.99 | 92.21 | 85.06 | 91.30 |
-| Window figure shift, one step later (points) | at most 0.3 | 1.58 | 0.14 | 0.52 | 1.10 |
-| SEG when the N_ch = 16 window opens (V) | at least 0.9 | 0.00 | 1.62 | 0.00 | 0.00 |
-| Staircase settle over the N_ch = 16 window (%) | within 5 | -27.8 | -7.4 | -47.4 | -17.3 |
-| Codes 127 to 129 without exactly 16 pulses | 0 | 0 | 0 | 0 | 0 |
-| Clock stop: time the stage stays enabled (us) | 1.5 to 6 | 3.27 | 4.42 | 4.14 | 2.51 |
-| Clock stop: reservoir charge lost in 20 us (nC) | at most 200 | 55.3 | 83.6 | 72.5 | 31.7 |
-| Clock stop: both switches off after 6 us | gates off | met | met | met | met |
+| N_ch = 16 window efficiency (%), CI | at least 85 | 90.07 | 92.21 | 85.06 | 91.28 |
+| Window figure shift, one step later (points), CI | at most 0.3 | 1.55 | 0.14 | 0.52 | 1.11 |
+| SEG when the N_ch = 16 window opens (V), CI | at least 0.9 | 0.00 | 1.62 | 0.00 | 0.00 |
+| Staircase settle over the N_ch = 16 window (%), CI | within 5 | -27.2 | -7.4 | -47.4 | -17.6 |
+| Codes 127 to 129 without exactly 16 pulses, CI | 0 | 0 | 0 | 0 | 0 |
+| Clock stop: time the stage stays enabled (us), CI | 1.5 to 6 | 3.27 | 4.42 | 4.14 | 2.51 |
+| Clock stop: reservoir charge lost in 20 us (nC), CI | at most 200 | 55.3 | 83.6 | 72.5 | 31.7 |
+| Clock stop: both switches off after 6 us, CI | gates off | met | met | met | met |
+| PD release to the first valid code-10 pulse (us), CI | at most 10 | 6.00 | 6.01 | 6.01 | 6.00 |
+| Power-down current, CLK running (uA), CI | at most 2 | | | | 0.23 |
+| Control power, VDD pin (uW), CI | at most 160 | 74.2 | | | |
 | DPWM DNL, codes 10 to 246 (LSB) | at most 0.5 | 0.16 to 0.46, one sample 1.11 | | | |
 | Code-10 width less 10 LSB, no mismatch (LSB) | within 2 | -0.6 | 0.0 | | -0.8 |
 | Code-246 width less 246 LSB, no mismatch (LSB) | within 2 | -0.1 | 0.0 to +1.0 (settling at 24 us) | -0.2 | 0.0 |
@@ -67,9 +70,6 @@ The DPWM and its ramp reference were redesigned after the first cut's review (re
 | Ramp cut for one cycle: edges without a pulse | 0 | 0 | 0 | | |
 | Ramp reference loop, margin from a step (degrees) | at least 45 | 83 | no ratio | no ratio | |
 | Stage alone, extracted, N_ch = 16 window (%) | at least 85 | 96.17 | 95.75 | 95.52 | 96.10 |
-| PD release to the first valid code-10 pulse (us) | at most 10 | 6.00 | 6.01 | 6.01 | 6.00 |
-| Power-down current, CLK running (uA) | at most 2 | | | | 0.22 empty, 0.12 full |
-| Control power, VDD pin (uW) | at most 160 | 73.5 | | | |
 | Crossover input power, before this DPWM (mW) | 1.0 to 1.5 | 1.36 | 1.42 | 1.51, samples 1.48 to 1.60 | 1.16 |
 
 The code-width rows come from 24 us runs of the DPWM and its reference with a bench clock (not a configured bench), and the stage16 row from the stage's own sign-off, which passes DRC, LVS and its row at every corner. The big segment does not enable in the N_ch = 16 window at three corners (`doc/failures.rst`), which is why the shift and settle rows miss there. The whole charge at tt did not finish in 100 minutes by hand, and the model, the logic bench and the flow are not built yet.
