@@ -18,12 +18,8 @@ cdone done 0 10f
 cseg seg 0 10f
 .ic v(vc)=0 v(vout)=0
 
-* Gear integration, because the trapezoidal method rings on the DPWM's switched nodes, where it took twice the
-* Newton iterations and gave early trips. The charge tolerance is cut to 1 fC because at the default a DPWM latch
-* flipped within one step after a breakpoint. The default sparse solver, not KLU: from power-down to the driver
-* enable KLU took 11 Newton iterations a time point against 4 (40 against 2 in power-down), in a 10 us probe of
-* hold128 at tt, and the same iterations once the stage switched.
-.options method=gear chgtol=1e-15
+* integration and solver options shared by the whole-charger benches
+.include solver.sp
 
 .control
 * Only the vectors that the measurements read are kept: a whole-charger run that keeps every node needs about 4 GB.
