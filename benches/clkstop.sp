@@ -6,7 +6,7 @@
 .include board.sp
 
 * tracking preset at code 200, small segment alone
-.param code=200 nch=16 segments=1
+.param code=200 nch=16 tclamp=7.0u
 .include tracking.sp
 
 * clock of the board's shape that stops high after its rising edge at 16.5 us, the tenth pulse at code 200

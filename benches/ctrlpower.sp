@@ -6,7 +6,7 @@
 .include board.sp
 
 * tracking preset at code 128
-.param code=128 nch=16 segments=2
+.param code=128 nch=16 tclamp=7.0u
 .include tracking.sp
 
 * power-down released at 1.2 us, N_ch = 16

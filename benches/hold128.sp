@@ -6,7 +6,7 @@
 .include board.sp
 
 * tracking preset at code 127
-.param code=127 nch=16 segments=2
+.param code=127 nch=16 tclamp=7.0u
 .include tracking.sp
 
 * power-down released at 1.2 us, N_ch = 16, so codes 127 to 129 take 48 cycles from 7.5 us

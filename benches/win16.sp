@@ -6,7 +6,7 @@
 .include board.sp
 
 * tracking preset at code 126, two codes of settle before the window opens at code 128
-.param code=126 nch=16 segments=2
+.param code=126 nch=16 tclamp=25.0u
 .include tracking.sp
 
 * power-down released at 1.2 us, N_ch = 16
@@ -36,8 +36,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata win16.txt v(clk) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(vc) i(vil) ein
 
-* segment state when the window opens, and the ripple the window sees
+* segment state when the window opens, the time SEG rises, and the ripple the window sees
 meas tran seg_window find v(seg) at=39u
+meas tran seg_rise when v(seg)=0.8 rise=1
 meas tran il_window avg i(vil) from=39.5u to=103.5u
 .endc
 .end

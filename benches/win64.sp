@@ -6,7 +6,7 @@
 .include board.sp
 
 * tracking preset at code 126, two codes of settle before the window opens at code 128
-.param code=126 nch=64 segments=1
+.param code=126 nch=64 tclamp=17.0u
 .include tracking.sp
 
 * power-down released at 1.2 us, N_ch = 64

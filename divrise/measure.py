@@ -240,9 +240,45 @@ def loop_step(time, pwm, level, step, settle=6e-6, cycles_per_update=2):
     return gain, 90.0 - np.degrees(np.arcsin(gain / 2)), float(errors[0])
 
 
+def tank_fit(table, start, cycles, inductance, period=1e-6):
+    """Fit of the inductor's cycle means from start over cycles to I_end + (I_0 - I_end) exp(-t / tau).
+
+    Returns (I_end, tau, R) with R = L / tau, the series resistance from SW to the clamp. The clock period sets the
+    cycles; tau is searched from a tenth of a period to the whole span. A fit at either end of that range, or one whose
+    decay is not ten times the scatter of the cycle means about it, fails.
+    """
+    time, current = column(table, "time"), column(table, "il")
+    if time[-1] < start + cycles * period or time[0] > start:
+        raise WaveError("the run does not cover the fitted cycles")
+    means = []
+    for index in range(cycles):
+        inside = (time >= start + index * period) & (time <= start + (index + 1) * period)
+        if inside.sum() < 3:
+            raise WaveError(f"too few points in cycle {index} of the fit")
+        means.append(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    means = np.array(means)
+    steps = np.arange(cycles)
+    taus = np.geomspace(0.1, float(cycles), 2000)
+    best = None
+    for tau in taus:
+        decay = np.exp(-steps / tau)
+        basis = np.column_stack([1 - decay, decay])
+        solution, *_ = np.linalg.lstsq(basis, means, rcond=None)
+        error = float(np.sum((basis @ solution - means) ** 2))
+        if best is None or error < best[0]:
+            best = (error, solution[0], solution[1], tau)
+    error, final, initial, tau = best
+    if abs(initial - final) < 10 * np.sqrt(error / cycles):
+        raise WaveError("the current shows no decay to fit above the scatter of its cycle means")
+    if tau in (taus[0], taus[-1]):
+        raise WaveError(f"the decay time of the fit sits at the end of its range ({tau:.2f} cycles)")
+    tau_s = tau * period
+    return float(final), tau_s, inductance / tau_s
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m divrise.measure")
-    parser.add_argument("figure", choices=["window", "dnl", "crossover", "release", "charge", "pulses", "clocked", "loop"])
+    parser.add_argument("figure", choices=["window", "dnl", "crossover", "release", "charge", "pulses", "clocked", "loop", "tank"])
     parser.add_argument("table")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--vref", type=float, default=1.145, help="dnl: the comparator's threshold")
@@ -261,6 +297,8 @@ def main(argv=None):
     parser.add_argument("--cut", type=float, help="clocked: a time inside the cycle whose ramp is cut, s")
     parser.add_argument("--step", type=float, help="loop: time of the step, s")
     parser.add_argument("--pulse", default="pwm", help="loop: the column that carries the pulses")
+    parser.add_argument("--cycles", type=int, default=38, help="tank: cycles in each fit")
+    parser.add_argument("--offset", type=float, help="tank: the clamp's voltage less code/256 of the supply, V")
     arguments = parser.parse_args(argv)
 
     try:
@@ -324,6 +362,18 @@ def main(argv=None):
                     raise WaveError("no pulse follows the cut pulse")
                 print(f"cut_width_ns = {(cut[0][1] - cut[0][0]) * 1e9:.2f}")
                 print(f"next_width_ns = {(after[0][1] - after[0][0]) * 1e9:.2f}")
+        elif arguments.figure == "tank":
+            if arguments.offset is None:
+                raise WaveError("the tank figure needs --offset")
+            level = arguments.code / 256 * arguments.vdd + arguments.offset
+            # small segment from 2 us, both from 42 us (benches/tankcal.sp)
+            for name, start in (("small", 2e-6), ("both", 42e-6)):
+                final, tau, resistance = tank_fit(table, start, arguments.cycles, arguments.inductance)
+                print(f"{name}_i_ma = {final * 1e3:.4f}")
+                print(f"{name}_tau_us = {tau * 1e6:.3f}")
+                print(f"{name}_r_ohm = {resistance:.3f}")
+                print(f"{name}_level_mv = {(level + final * resistance) * 1e3:.2f}")
+                print(f"{name}_level_error_mv = {(level + final * resistance - arguments.code / 256 * arguments.vdd) * 1e3:.2f}")
         elif arguments.figure == "loop":
             if arguments.step is None:
                 raise WaveError("the loop figure needs --step")

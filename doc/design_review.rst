@@ -123,15 +123,15 @@ The first cut was read as a design review, with single runs at the corners where
    * - R2
      - Gain 3.45 ns per code and a 16-LSB offset, so code 246 gave a duty of 0.914.
      - A zero-code replica times a kick that cancels the code-0 charge, and a full-scale replica with the same kick is locked to trip at the next release, so gain and offset follow the array.
-     - Bench ``dnl`` (rows ``dnl_duty_error10``, ``dnl_duty_error128``, ``dnl_duty_error246``, ``dpwm_dnl``, ``dnl_margin246``). Without mismatch, code 10 reads 9.2 to 10.3 LSB and code 246 reads 245.8 to 246.2 LSB over the four corners (DPWM bench of the design, 24 us runs). With five tt mismatch samples: DNL 0.16 to 0.46 LSB in four samples and 1.1 LSB in one (a single cycle off by 4 ns), duty error at code 10 within 2 LSB, at 246 from -7.7 to +3.0 LSB, so the ramp sources' and kick mirrors' mismatch is the open part. ``charge_tt`` has no figure yet (see R4).
+     - Bench ``dnl`` (rows ``dnl_duty_error10``, ``dnl_duty_error128``, ``dnl_duty_error246``, ``dpwm_dnl``, ``dnl_margin246``). Without mismatch, code 10 reads 9.2 to 10.3 LSB and code 246 reads 245.8 to 246.2 LSB over the four corners (DPWM bench of the design, 24 us runs), and the whole DNL bench at tt (signoff sim with --samples 0) gives DNL 0.20 LSB, duty errors of -1.24, -0.26 and -0.92 LSB at codes 10, 128 and 246, a 37.3 ns margin at code 246 and no stray or missing pulse. With five tt mismatch samples: DNL 0.16 to 0.46 LSB in four samples and 1.1 LSB in one (a single cycle off by 4 ns), duty error at code 10 within 2 LSB, at 246 from -7.7 to +3.0 LSB, so the ramp sources' and kick mirrors' mismatch is the open part. ``charge_tt`` has no figure yet (see R4).
    * - R3
      - Window presets were undone before the first pulse, and the N_ch = 16 window opened inside a tank transient.
-     - The preset now lets go at the driver enable (7.0 us), with the inductor at its mid-cycle value of the periodic state and the reservoir at code/256 VDD less the tracking drop through the corner's tank resistance. The windows settle two codes. The window bench prints ``settle_pct``, the reservoir's rise against the ideal staircase.
-     - Rows ``win16_settle`` and ``win64_settle`` (at most 5 %, 0.2 LSB over the N_ch = 16 window). win16 by hand: -27.8 % at tt, -47.4 % at ss_hot, -17.3 % at ff_hot, where the big segment never enables in the window (``win16_segment_on`` missed) and the tank runs on the small segment's resistance, and -7.4 % at ss_cold, where it enables. Not met; win64 has no figure (see R4), and the comparison with the six-code settle has not been run.
+     - The inductor's preset lets go at the driver enable (7.0 us), at its mid-cycle value of the periodic state. The reservoir is clamped on a target that follows SEG, the corner's DPWM level at the code less the tracking drop through the corner's tank resistance for the segments that run, fitted from the stage-alone bench ``tankcal`` (stage level within 1.2 mV of code/256). The clamp holds through the segment decision and lets go about 1.4 us after SEG rises (win16) or at 17 us (win64, where SEG stays low). The window bench prints ``settle_pct``, the reservoir's rise against the ideal staircase.
+     - Rows ``win16_settle``, ``win64_settle`` (within 5 %), ``win16_shift``, ``win16_segment_on``. win16 by hand on this preset: SEG high at all four corners (it never rose at tt, ss_hot and ff_hot with the old preset, because only the small segment ran while the reservoir sat where both track); shift 0.198, 0.246 and 0.238 points at tt, ss_cold and ss_hot, 0.58 at ff_hot, where a stray DPWM pulse followed the segment flip (Design failures); settle +12.9, +6.1, +10.8 and -32.7 %, not met, because the DPWM's level in the first 10 us is not yet the settled one the preset takes. win64 not run; the six-code comparison not run.
    * - R4
      - A whole sign-off took about 116 minutes and 545 CPU-minutes.
-     - The whole-charger benches run on the default sparse solver: KLU took about 40 Newton iterations a point in power-down and 11 up to the driver enable, against 2 and 4. The benches keep only the vectors they measure (a run that kept every node took about 4 GB, and two runs were killed for memory). The step stays 2 ns and device bypass stays off (Design failures). win16, hold128 and clkstop run to the end; charge, win64, the crossover benches, dnl and release_cut stop at 1-minute limits.
-     - Not met. The whole charger costs about 17 s of CPU per simulated microsecond once the stage switches, about 1,000 accepted points and 4,600 iterations a microsecond, a third of the points within 15 ns of each rising CLK edge. The README gives the CI wall time and CPU-minutes.
+     - The whole-charger benches run on the default sparse solver: KLU took about 40 Newton iterations a point in power-down and 11 up to the driver enable, against 2 and 4. The benches keep only the vectors they measure (a run that kept every node took about 4 GB, and two runs were killed for memory). The step stays 2 ns, the charge tolerance 1 fC and the method gear, and device bypass stays off: a 5 ns step, bypass, the default charge tolerance (21 stray pulses in the DNL bench) and the trapezoidal method (a stray high-side glitch at ff_hot) each changed pulses or widths (Design failures). win16, hold128 and clkstop run to the end; charge, win64, the crossover benches, dnl and release_cut stop at 1-minute limits.
+     - Not met. The whole charger costs about 17 s of CPU per simulated microsecond once the stage switches, about 1,000 accepted points and 4,600 iterations a microsecond; a third of the points fall in the 50 ns after each rising CLK edge. The README gives the CI wall time and CPU-minutes.
    * - R5
      - Crossover outside 1.0 to 1.5 mW at crossings and with mismatch, and no flip at code 230.
      - Cascoded sensor pair, four-unit replica elements, averager preset to VDD/3 in power-down, segment latch held for eight cycles after the first pulse, and a comparator clocked at the rising edge.

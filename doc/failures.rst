@@ -96,12 +96,16 @@ DPWM gain moves with mismatch (open)
    Attempts: (1) series-stacked ramp sources broke the code-0 cancellation and were taken out; (2) kick mirrors of 2/1 um instead of 1/0.5 um took sigma at code 246 from 3.9 to 3.4 LSB and at code 10 from 0.64 to 0.33 LSB, so the kick is not the main term; (3) ramp-source halves of four times the area (24/16 um) took sigma to 1.06 LSB at code 128 and 2.4 LSB at code 246, but the first pulse after PD release grew to 70 LSB because the preset no longer matched the larger sources. None is in the design; the DPWM in the charger is the one the whole-charger runs use.
    Fix: open. Sources of about 25 times the area, with the preset retuned, are the next step; listed in ``signoff/pending``.
 
-Big segment not enabled in the N_ch = 16 window (open)
-   Cause: not found. In win16 the input is about 1.95 mW at tt, above the crossover, but the averager rose to 0.95 V by 14 us and fell back to 0.77 V by 24 us, below VREF, so SEG stayed low at tt, ss_hot and ff_hot and the tank ran on the small segment's resistance; at ss_cold the segment enabled and the window settled to -7.4 % (signoff sim, win16, and a 24 us copy of it at tt with the sensor's nodes saved). The first suspect is the sensor's share and reset, from about 15 ns after the rising edge, against a sense window that opens about 11 ns after it.
-   Fix: open. Listed in ``signoff/pending``.
+Big segment not enabled in the N_ch = 16 window
+   Cause: the window preset, not the sensor. It put the reservoir where both segments track, but only the small segment runs until the segment latch sets, at the earliest 8 cycles after the first pulse. On the small segment's 18 ohm the inductor current fell from the tracking 2.2 mA to 0.5 to 1.3 mA (tt, CI run of 60b04e7), so the sensor read about 1 mW, below the crossover, and the tank then took the small segment's RC of about 90 us to come back. A stage-alone calibration (benches/tankcal.sp at every corner) shows the stage's own SW level within 1.2 mV of code/256 of the supply, so the rest of the offset is the DPWM's width error (-0.4 LSB at tt, -1 LSB at ff_hot, and at the ss corners the ramp reference still settling).
+   Fix: the tracking preset clamps the reservoir on a target that follows SEG, with each corner's fitted tank resistance for the segments that run and its measured DPWM width error, through the segment decision, and lets go about 1.4 us after SEG rises. The first try let go at a fixed 17 us, before the flip (it came 2 to 3 us later than the latch hold's end), and the current then rose to 4.1 mA and the settle read +41 to +55 %.
 
 Crossover above 1.5 mW in two mismatch samples (open)
    Cause: the chopper covers the input pair only, not the sense FET, its replica chain or the bias sinks. The output offset is about 1 mV at SNS for one sigma (tt_mm, 30 sensors), against a three-sigma target of 0.7 mV.
+   Fix: open. Listed in ``signoff/pending``.
+
+Stray DPWM pulse from a falling CLK edge (open)
+   Cause: not found. In win16 at ff_hot with the segment-following preset (signoff sim, a 21 us copy with the DPWM's nodes saved), the code-126 pulse tripped at 18.992 us, 8 ns before the falling CLK edge, and PWM rose again at 19.001 us and stayed high until the next one-shot at 19.5 us, so the inductor current rose to 13 mA and the window read 0.58 points of shift. It was the first whole cycle after the big segment joined at 18.0 us, while the bench's clamp moved the reservoir by 22 mV. VDD and VREF moved by under 1 mV there, and VBP by its usual 6 mV of ripple. The pulse is NOR(one-shot, trip) and only the one-shot is meant to clear the trip latch, so either something at the falling edge flipped the latch back or it had not latched 8 ns after the trip; the latch's nodes were not saved.
    Fix: open. Listed in ``signoff/pending``.
 
 Big segment enabled during start-up
@@ -164,6 +168,15 @@ Gate-level controller enables the drivers early (open)
    Cause: not found. In the control-power bench the synthesised controller, simulated as kit-cell transistors, enabled the drivers 2.3 to 2.8 us after PD release, where the RTL and the same netlist in Icarus with the kit's Verilog models take 5.8 us.
    Fix: open. Listed in ``signoff/pending``.
 
+Default charge tolerance gave stray DPWM pulses
+   Cause: at ngspice's default charge tolerance (10 fC) instead of 1 fC, the DNL bench at tt without mismatch counted 21 stray pulses, where 1 fC gives none, and in the whole charger the code-129 pulses came out 1.0 ns shorter at tt and 2 to 3 ns shorter, alternating by 1 ns with the cycle parity, at ss_cold (hold128 at every corner, against the CI run of 60b04e7). The LSB unit's bottom plate holds about 15 fC, so a 10 fC tolerance no longer bounds its integration error. It would have cut the whole charger's CPU by a factor of 1.4 to 1.9 (16 and 18 us probes of hold128 at tt).
+   Fix: the 1 fC tolerance stays in every DPWM bench and whole-charger bench.
+
+Trapezoidal integration glitched the high-side gate
+   Cause: with the trapezoidal method at the 2 ns step, the small high-side gate fell below half supply for a fraction of a nanosecond in the middle of a code-127 cycle at ff_hot, so hold128 counted a stray pulse (full-length hold128 at every corner; tt, ss_cold and ss_hot were clean). At a 4 ns step the same method gave such glitches at tt and ff_hot. Gear at 2 ns gives none at any corner.
+   Fix: the whole-charger benches keep gear.
+
 Sign-off run time (open)
-   Cause: the first whole sign-off run took about 116 minutes on 8 cores, most of it in the N_ch = 64 window and the DNL runs. The repaired DPWM and ramp reference need the gear method, the 1 fC charge tolerance and the 2 ns step, and the whole charger now costs about 4,600 Newton iterations and 17 s of CPU per simulated microsecond once the stage switches, with about 1,000 accepted points a microsecond: some 360 within 15 ns of each rising CLK edge, where the DPWM, its reference and the stage switch in sequence, and 170 at the PWM's fall. Power-down and the wake add about 100 s to every run.
-   Fix: open. Three attempts are recorded above: the default solver instead of KLU (kept), a 5 ns maximum step (a runt pulse, not kept) and device bypass (pulse widths moved, not kept). The charge, win16, hold128 and clock-stop benches run to the end; win64, the crossover benches and dnl stop at a 1-minute limit, and their rows stand in ``signoff/pending``.
+   Cause: the first whole sign-off run took about 116 minutes on 8 cores, most of it in the N_ch = 64 window and the DNL runs. The repaired DPWM and ramp reference need the gear method, the 1 fC charge tolerance and the 2 ns step, and the whole charger now costs about 4,600 Newton iterations and 17 s of CPU per simulated microsecond once the stage switches, with about 1,000 accepted points a microsecond. In the CI run's win16 waveform at tt (60b04e7) each 1 us cycle holds 320 to 370 points in the 50 ns after the rising CLK edge, where the DPWM, its reference, the sensor's share and the stage switch in sequence, 135 to 180 in the 50 ns after the falling edge, and 25 in every other 50 ns, the floor of the 2 ns step, and the wake costs as much a microsecond as switching does, so power-down and the wake add about 100 s to every run.
+   Fix: open. Six attempts are recorded above: the default solver instead of KLU (kept); a 5 ns maximum step (a runt pulse, not kept); device bypass (pulse widths moved, not kept); the default charge tolerance (stray DPWM pulses, not kept); the trapezoidal method at 2 ns and at 4 ns (stray high-side glitches, not kept). The win16, hold128 and clock-stop benches run to the end; charge, win64, the crossover benches, dnl and release_cut stop at a 1-minute limit, and their rows stand in ``signoff/pending``.
+

@@ -439,3 +439,62 @@ def test_main_release_reports_the_last_release(tmp_path, capsys):
     assert status == 0
     assert figures["t_us"] == pytest.approx(6.5, abs=1e-3)
     assert figures["first_width_ns"] == pytest.approx(200, abs=1)
+
+
+def tank_table(time, segments):
+    """Inductor current relaxing from 1 mA to each (I_end, tau) of segments, a 4 mA triangle ripple on top."""
+    current = np.zeros_like(time)
+    for start, stop, final, tau in segments:
+        inside = (time >= start) & (time < stop)
+        current[inside] = final + (1e-3 - final) * np.exp(-(time[inside] - start) / tau)
+    phase = (time % PERIOD) / PERIOD
+    ripple = 4e-3 * (np.abs(phase - 0.5) - 0.25)
+    return {"time": time, "i(vil)": current + ripple}
+
+
+def test_tank_fit_reads_the_decay_and_the_resistance(tmp_path):
+    time = np.linspace(0, 81e-6, 81001)
+    path = write(tmp_path / "tank.txt", tank_table(time, [(0, 42e-6, 2.5e-3, 5e-6), (42e-6, 82e-6, 0.6e-3, 12e-6)]))
+    table = read_table(path)
+    final, tau, resistance = measure.tank_fit(table, 2e-6, 38, 100e-6)
+    assert final == pytest.approx(2.5e-3, rel=2e-3)
+    assert tau == pytest.approx(5e-6, rel=2e-3)
+    assert resistance == pytest.approx(20.0, rel=2e-3)
+    final, tau, resistance = measure.tank_fit(table, 42e-6, 38, 100e-6)
+    assert final == pytest.approx(0.6e-3, rel=5e-3)
+    assert resistance == pytest.approx(100e-6 / 12e-6, rel=5e-3)
+
+
+def test_main_tank_level_is_the_clamp_plus_the_drop(tmp_path, capsys):
+    time = np.linspace(0, 81e-6, 81001)
+    path = write(tmp_path / "tank.txt", tank_table(time, [(0, 42e-6, 2.0e-3, 5e-6), (42e-6, 82e-6, 3.0e-3, 10e-6)]))
+    status, figures = run_main(capsys, ["tank", str(path), "--vdd", str(VDD), "--code", "128", "--offset", "-0.02"])
+    assert status == 0
+    assert figures["small_r_ohm"] == pytest.approx(20.0, rel=2e-3)
+    assert figures["both_r_ohm"] == pytest.approx(10.0, rel=5e-3)
+    # the clamp at 0.9 V less 20 mV, plus 2 mA through 20 ohm, and 3 mA through 10 ohm
+    assert figures["small_level_mv"] == pytest.approx(920.0, abs=0.5)
+    assert figures["both_level_mv"] == pytest.approx(910.0, abs=0.5)
+    assert figures["small_level_error_mv"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_tank_fit_fails_on_a_short_run_or_a_flat_current(tmp_path):
+    time = np.linspace(0, 30e-6, 30001)
+    path = write(tmp_path / "short.txt", tank_table(time, [(0, 31e-6, 2.0e-3, 5e-6)]))
+    with pytest.raises(WaveError):
+        measure.tank_fit(read_table(path), 2e-6, 38, 100e-6)
+    time = np.linspace(0, 81e-6, 81001)
+    flat = {"time": time, "i(vil)": np.full_like(time, 1e-3) + 1e-6 * np.sin(2 * np.pi * time / 7e-6)}
+    path = write(tmp_path / "flat.txt", flat)
+    with pytest.raises(WaveError):
+        measure.tank_fit(read_table(path), 2e-6, 38, 100e-6)
+
+
+def test_main_tank_needs_its_level_and_its_column(tmp_path, capsys):
+    time = np.linspace(0, 81e-6, 81001)
+    path = write(tmp_path / "tank.txt", tank_table(time, [(0, 82e-6, 2.0e-3, 5e-6)]))
+    status, _ = run_main(capsys, ["tank", str(path), "--vdd", str(VDD)])
+    assert status == 1
+    path = write(tmp_path / "nocurrent.txt", {"time": time, "v(vout)": np.zeros_like(time)})
+    status, _ = run_main(capsys, ["tank", str(path), "--vdd", str(VDD), "--offset", "-0.02"])
+    assert status == 1
