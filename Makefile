@@ -50,9 +50,10 @@ layout: build/layout/stage.gds
 build/layout/stage.gds: layout/stage.py spice/stage.sp
 	$(PYTHON) layout/stage.py --schematic spice/stage.sp --out $@
 
-# main job: a whole charge at the typical corner
+# main job: a whole charge at the typical corner, from a configuration of its own that gives the run the time it
+# takes (signoff/divrise.toml stops the same bench at a 1-minute limit)
 charge: rtl
-	signoff sim signoff/divrise.toml charge --corner tt
+	signoff sim signoff/jobs/charge.toml charge --corner tt
 
 # every test, then sign-off on every configuration
 test: all

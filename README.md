@@ -47,32 +47,38 @@ The code rises by exactly one after N_ch complete cycles. Once the input power s
 
 ## Results
 
-The DPWM and its ramp reference were redesigned after the first cut's review (reset-then-set pulse logic, a kicked zero-code replica and a full-scale replica loop, see `doc/dpwm.rst`), the stage is drawn, the sensor is cascoded and its comparator clocked, the clock monitor is added, and the driver enable now waits for PWM low. All charger figures are on the stage's schematic, not its extraction; the stage16 row alone is on the extracted stage. Rows marked CI come from the CI run of commit 60b04e7 (`.ci/run` in a fresh clone, 8 cores): it took 4253 s of wall time, and its 99 simulation runs took about 440 minutes summed, one ngspice thread each, from the start and end times of their run folders, because report.json gives each check's wall time only (3540 s for the charger's rows, 551 s for the stage's). That is over the 30-minute aim and the 240 CPU-minutes of the first cut's review (`signoff/pending`, `ci_time`). The other rows are hand runs of `signoff sim signoff/divrise.toml BENCH --corner CORNER` (and `signoff sim signoff/stage.toml stage16`) on acacf75, whose DPWM, ramp reference, sensor and stage are the ones here. A range is the spread over five mismatch samples. The rows CI cannot finish stand in `signoff/pending` with these figures.
+The DPWM and its ramp reference were redesigned after the first cut's review (reset-then-set pulse logic, a kicked zero-code replica and a full-scale replica loop, see `doc/dpwm.rst`), the stage is drawn, the sensor is cascoded and its comparator clocked, the clock monitor is added, and the driver enable waits for PWM low. The window benches clamp the reservoir on a tracking target that follows SEG through the segment decision, with each corner's tank resistance from the stage-alone calibration bench `tankcal`, run by hand (no row uses it, so `signoff run` leaves it out). All charger figures are on the stage's schematic, not its extraction; the stage16 row alone is on the extracted stage.
+
+Rows marked CI come from the CI run of commit 5812d03 (`.ci/run` in a fresh clone with an empty HOME, 8 cores; the later commits change documents, the pending list and `make charge` only): it took 5213 s of wall time, and its 97 simulation runs took about 545 minutes summed, one ngspice thread each, from the start and end times of their run folders, because report.json gives each check's wall time only (4509 s for the charger's rows, 528 s for the stage's). For its first 15 minutes nine more hand runs shared the 8 cores. That is over the 30-minute aim, the 45-minute bound and the 240 CPU-minutes (`signoff/pending`, `ci_time`). Rows marked hand are runs of `signoff sim signoff/divrise.toml BENCH --corner CORNER`: the nominal DNL figures with `--samples 0` on 5812d03's DPWM, and the sample spreads and the crossover on acacf75, whose DPWM, ramp reference, sensor and stage are the ones here (the crossover before this DPWM). A range is the spread over five mismatch samples. The rows CI cannot finish stand in `signoff/pending` with these figures.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| N_ch = 16 window efficiency (%), CI | at least 85 | 90.07 | 92.21 | 85.06 | 91.28 |
-| Window figure shift, one step later (points), CI | at most 0.3 | 1.55 | 0.14 | 0.52 | 1.11 |
-| SEG when the N_ch = 16 window opens (V), CI | at least 0.9 | 0.00 | 1.62 | 0.00 | 0.00 |
-| Staircase settle over the N_ch = 16 window (%), CI | within 5 | -27.2 | -7.4 | -47.4 | -17.6 |
+| N_ch = 16 window efficiency (%), CI | at least 85 | 92.99 | 92.59 | 91.99 | 90.66 |
+| Window figure shift, one step later (points), CI | at most 0.3 | 0.198 | 0.246 | 0.238 | 0.580 |
+| SEG when the N_ch = 16 window opens (V), CI | at least 0.9 | 1.80 | 1.62 | 1.62 | 1.98 |
+| Staircase settle over the N_ch = 16 window (%), CI | within 5 | +12.9 | +6.1 | +10.8 | -32.7 |
 | Codes 127 to 129 without exactly 16 pulses, CI | 0 | 0 | 0 | 0 | 0 |
+| Ramp cut for one cycle: edges without a pulse, stray pulses, CI | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | Clock stop: time the stage stays enabled (us), CI | 1.5 to 6 | 3.27 | 4.42 | 4.14 | 2.51 |
-| Clock stop: reservoir charge lost in 20 us (nC), CI | at most 200 | 55.3 | 83.6 | 72.5 | 31.7 |
+| Clock stop: reservoir charge lost in 20 us (nC), CI | at most 200 | 56.0 | 86.6 | 73.6 | 30.8 |
 | Clock stop: both switches off after 6 us, CI | gates off | met | met | met | met |
 | PD release to the first valid code-10 pulse (us), CI | at most 10 | 6.00 | 6.01 | 6.01 | 6.00 |
 | Power-down current, CLK running (uA), CI | at most 2 | | | | 0.23 |
-| Control power, VDD pin (uW), CI | at most 160 | 74.2 | | | |
-| DPWM DNL, codes 10 to 246 (LSB) | at most 0.5 | 0.16 to 0.46, one sample 1.11 | | | |
-| Code-10 width less 10 LSB, no mismatch (LSB) | within 2 | -0.6 | 0.0 | | -0.8 |
-| Code-246 width less 246 LSB, no mismatch (LSB) | within 2 | -0.1 | 0.0 to +1.0 (settling at 24 us) | -0.2 | 0.0 |
-| Code-246 width less 246 LSB, five samples (LSB) | within 2 | -7.7 to +3.0 | | | |
-| Stray DPWM pulses, DNL bench | 0 | 0 | | | |
-| Ramp cut for one cycle: edges without a pulse | 0 | 0 | 0 | | |
-| Ramp reference loop, margin from a step (degrees) | at least 45 | 83 | no ratio | no ratio | |
-| Stage alone, extracted, N_ch = 16 window (%) | at least 85 | 96.17 | 95.75 | 95.52 | 96.10 |
-| Crossover input power, before this DPWM (mW) | 1.0 to 1.5 | 1.36 | 1.42 | 1.51, samples 1.48 to 1.60 | 1.16 |
+| Control power, VDD pin (uW), CI | at most 160 | 71.2 | | | |
+| Bias start-up (us), CI | at most 5 | 0.51 | 0.56 | 0.56 | 0.47 |
+| Both switches on together (ns), CI | 0 | 0 | 0 | 0 | 0 |
+| Stage alone, extracted, N_ch = 16 window (%), CI | at least 85 | 96.17 | 95.75 | 95.52 | 96.10 |
+| DPWM DNL, codes 10 to 246 (LSB), hand | at most 0.5 | 0.20 nominal; samples 0.16 to 0.46, one 1.11 | | | |
+| Duty error at codes 10, 128, 246, no mismatch (LSB), hand | within 2 | -1.24, -0.26, -0.92 | | | |
+| Code-246 width less 246 LSB, five samples (LSB), hand | within 2 | -7.7 to +3.0 | | | |
+| Code-246 margin to the next edge (ns), hand | | 37.3 nominal; samples 22 to 64 | | | |
+| Stray DPWM pulses, DNL bench, hand | 0 | 0 | | | |
+| Ramp reference loop, margin from a step (degrees), CI of 60b04e7 | at least 45 | 83 | no ratio | no ratio | |
+| Crossover input power, before this DPWM (mW), hand | 1.0 to 1.5 | 1.36 | 1.42 | 1.51, samples 1.48 to 1.60 | 1.16 |
+| Tank at code 128, small segment: R (ohm), level less code/256 (mV), hand | | 18.00, -0.4 | 20.82, +0.1 | 22.69, +0.2 | 16.81, +0.2 |
+| Tank at code 128, both segments: R (ohm), level less code/256 (mV), hand | | 8.49, +0.6 | 9.87, +1.2 | 9.93, +0.4 | 7.81, +0.4 |
 
-The code-width rows come from 24 us runs of the DPWM and its reference with a bench clock (not a configured bench), and the stage16 row from the stage's own sign-off, which passes DRC, LVS and its row at every corner. The big segment does not enable in the N_ch = 16 window at three corners (`doc/failures.rst`), which is why the shift and settle rows miss there. The whole charge at tt did not finish in 100 minutes by hand, and the model, the logic bench and the flow are not built yet.
+The tank rows are the fit of `python3 -m divrise.measure tank` to hand runs of `tankcal` (R from SW to the calibration's clamp). With the segment-following preset the big segment is on when the N_ch = 16 window opens at every corner; the settle rows still miss, because the DPWM's level in the first 10 us after the first pulse is not yet the settled one the preset takes, and at ff_hot a stray DPWM pulse from a falling CLK edge follows the segment flip (Design failures, `doc/failures.rst`). The whole charge at tt did not finish in 110 minutes by hand beside seven to nine other runs, and the model, the logic bench and the flow are not built yet.
 
 ## Set-up
 
@@ -83,7 +89,7 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` builds the co-simulated controller (one build for each start code the benches use), the synthesised controller as kit-cell SPICE, the gm/ID and delay tables and the stage's layout (`build/layout/stage.gds`) under `build/`. `make charge` runs a whole charge at the typical corner, and `make test` runs the unit tests and `signoff run` on every configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items of `signoff/pending`, which `make test` prints first.
+`make` builds the co-simulated controller (one build for each start code the benches use), the synthesised controller as kit-cell SPICE, the gm/ID and delay tables and the stage's layout (`build/layout/stage.gds`) under `build/`. `make charge` runs a whole charge at the typical corner (it did not finish in 110 minutes by hand beside seven to nine other runs), and `make test` runs the unit tests and `signoff run` on every configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items of `signoff/pending`, which `make test` prints first.
 
 ## Repository
 
@@ -91,10 +97,10 @@ make
 |---|---|
 | `spice/` | One subcircuit per block, and the `charger` top level |
 | `rtl/` | Controller and its d_cosim wrapper |
-| `benches/` | ngspice testbenches, one per row of the specification and of the project's own |
+| `benches/` | ngspice testbenches, one per row of the specification and of the project's own, the shared board, tracking preset and solver options, and the stage-alone tank calibration (`tankcal`) whose figures the tracking preset takes |
 | `divrise/` | Measurement code (efficiency, DNL, crossover, release, pulses per code) |
 | `scripts/` | Tables, synthesis and netlist generators |
 | `layout/` | The stage's layout script and its picture script |
-| `signoff/` | Sign-off configurations, the locked limits and the list of open items |
+| `signoff/` | Sign-off configurations, the locked limits and the list of open items; `signoff/jobs/charge.toml` gives `make charge` the whole charge's run time |
 | `doc/` | Design review table and the record of design failures |
 | `tests/` | Unit tests, their inputs and the planted faults |
