@@ -50,10 +50,13 @@ layout: build/layout/stage.gds
 build/layout/stage.gds: layout/stage.py spice/stage.sp
 	$(PYTHON) layout/stage.py --schematic spice/stage.sp --out $@
 
-# main job: a whole charge at the typical corner, from a configuration of its own that gives the run the time it
-# takes (signoff/divrise.toml stops the same bench at a 1-minute limit)
-charge: rtl
-	signoff sim signoff/jobs/charge.toml charge --corner tt
+# main job: a whole charge at the typical corner, from signoff/divrise.toml with the charge bench given the time the
+# run takes (the sign-off stops the same bench at a 1-minute limit)
+charge: rtl build/charge_job.toml
+	signoff sim build/charge_job.toml charge --corner tt
+
+build/charge_job.toml: signoff/divrise.toml scripts/charge_job.py
+	$(PYTHON) scripts/charge_job.py $< $@
 
 # every test, then sign-off on every configuration
 test: all

@@ -99,8 +99,8 @@ make
 | `rtl/` | Controller and its d_cosim wrapper |
 | `benches/` | ngspice testbenches, one per row of the specification and of the project's own, the shared board, tracking preset and solver options, and the stage-alone tank calibration (`tankcal`) whose figures the tracking preset takes |
 | `divrise/` | Measurement code (efficiency, DNL, crossover, release, pulses per code) |
-| `scripts/` | Tables, synthesis and netlist generators |
+| `scripts/` | Tables, synthesis and netlist generators, and the configuration of `make charge` (the sign-off's, with the charge bench at 180 minutes) |
 | `layout/` | The stage's layout script and its picture script |
-| `signoff/` | Sign-off configurations, the locked limits and the list of open items; `signoff/jobs/charge.toml` gives `make charge` the whole charge's run time |
+| `signoff/` | Sign-off configurations, the locked limits and the list of open items |
 | `doc/` | Design review table and the record of design failures |
 | `tests/` | Unit tests, their inputs and the planted faults |
