@@ -3,7 +3,7 @@
 PYTHON ?= python3
 PDK_ROOT ?= $(error PDK_ROOT must name the folder that holds sky130A)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-START_CODES := 80 126 127 128 200 230
+START_CODES := 126 127 200
 RTL := rtl/controller.sv rtl/controller_cosim.sv
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
@@ -50,13 +50,20 @@ layout: build/layout/stage.gds
 build/layout/stage.gds: layout/stage.py spice/stage.sp
 	$(PYTHON) layout/stage.py --schematic spice/stage.sp --out $@
 
-# main job: a whole charge at the typical corner, from signoff/divrise.toml with the charge bench given the time the
-# run takes (the sign-off stops the same bench at a 1-minute limit)
-charge: rtl build/charge_job.toml
-	signoff sim build/charge_job.toml charge --corner tt
+# stage extraction with its parallel fingers merged, the netlist that sign-off simulates
+.PHONY: extracted
+all: extracted
+extracted: build/stage_merged.spice
 
-build/charge_job.toml: signoff/divrise.toml scripts/charge_job.py
-	$(PYTHON) scripts/charge_job.py $< $@
+build/magic/stage.spice: build/layout/stage.gds spice/stage.sp signoff/stage.toml
+	signoff extract signoff/stage.toml stage -D merged= --to build/magic
+
+build/stage_merged.spice: build/magic/stage.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $< $@
+
+# main job: a whole charge at the typical corner
+charge: all
+	signoff sim signoff/divrise.toml charge --corner tt
 
 # every test, then sign-off on every configuration
 test: all

@@ -27,18 +27,19 @@ cseg seg 0 10f
 .include solver.sp
 
 .control
-* The drivers enable at 7.0 us and DONE follows 236 cycles later, near 244.5 us; 252 us leaves seven cycles after it.
+* The drivers enable at 7.0 us, DONE follows 236 cycles later, near 244.5 us, and both switches open 64 cycles
+* after that, near 308.5 us; 314 us leaves five cycles after it.
 * Only the vectors that the measurements read are kept: a whole-charger run that keeps every node needs about 4 GB.
 save v(pvdd) i(vipvdd) v(vdd) i(vivdd) v(clk) v(xdut.xstage.gate_p_small) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(xdut.drv_en) v(done) v(vc) i(vil) v(xdut.xstage.gate_n_small)
-tran 2n 252u
+tran 2n 314u 0 5n
 let ein = integ(v(pvdd)*i(vipvdd) + v(vdd)*i(vivdd))
 set wr_singlescale
 set wr_vecnames
 wrdata charge.txt v(clk) v(xdut.xstage.gate_p_small) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(xdut.drv_en) v(done) v(vc) i(vil) ein
 
 * both switches must be off once DONE has held its code
-meas tran vc_end find v(vc) at=251u
-meas tran high_gate_end find v(xdut.xstage.gate_p_small) at=251u
-meas tran low_gate_end find v(xdut.xstage.gate_n_small) at=251u
+meas tran vc_end find v(vc) at=313.5u
+meas tran high_gate_end find v(xdut.xstage.gate_p_small) at=313.5u
+meas tran low_gate_end find v(xdut.xstage.gate_n_small) at=313.5u
 .endc
 .end

@@ -29,7 +29,7 @@ cseg seg 0 10f
 .control
 * Only the vectors that the measurements read are kept: a whole-charger run that keeps every node needs about 4 GB.
 save v(clk_pin) v(xdut.clk_ok) v(xdut.drv_en) v(xdut.xstage.gate_p_small) v(xdut.xstage.gate_n_small) v(sw) v(vc) i(vil) v(vdd) v(xdut.xstage.gate_p_big) v(xdut.xstage.gate_n_big)
-tran 2n 37u
+tran 2n 37u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata clkstop.txt v(clk_pin) v(xdut.clk_ok) v(xdut.drv_en) v(xdut.xstage.gate_p_small) v(xdut.xstage.gate_n_small) v(sw) v(vc) i(vil)

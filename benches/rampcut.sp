@@ -5,13 +5,13 @@
 .include ../spice/iref.sp
 .include ../spice/dpwm.sp
 
-* supply, reference and power-down released at 1 us
+* supply, reference and power-down released at 0.8 us
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 50m
 cdecouple vdd 0 100n
 vref vref_source 0 {vref}
 rvref vref_source vref 50
-vpd pd_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+vpd pd_source 0 pwl(0 {vdd} 0.8u {vdd} 0.802u 0)
 rpd pd_source pd 50
 
 * clock, rising edges at 0.5 us + k us
@@ -24,6 +24,9 @@ vcode7 code7_source 0 {vdd}
 rcode7 code7_source code7_in 50
 xcodebuf7 code7_in 0 0 vdd vdd code7 sky130_fd_sc_hd__buf_1
 xcodebuf0 0 0 0 vdd vdd code_low sky130_fd_sc_hd__buf_1
+
+* ramp reference sequence
+.include sequence.sp
 
 * Cut the DPWM's ramp sources from 14.4 us to 15.4 us, so the code-128 pulse at 14.5 us never trips. The bench opens
 * the DPWM's VBP pin from the reference and drives it 0.6 V above a copy of VBP, then back onto the copy before it
@@ -39,17 +42,14 @@ vpass pass 0 pwl(0 1 14.39u 1 14.392u 0 15.6u 0 15.602u 1)
 
 * blocks
 xbias vdd 0 pd ibs ibx ibd ibr bias
-xiref vdd 0 pd clk vref ibr vbp os zr iref
-xdpwm vdd 0 clk pd code_low code_low code_low code_low code_low code_low code_low code7 vref vbpd ibd pwm os zr dpwm
+xiref vdd 0 pd clk ckd vref ibr vbp os zr par run slow iref
+xdpwm vdd 0 clk pd code_low code_low code_low code_low code_low code_low code_low code7 vref vbpd ibd pwm os zr ckd dpwm
 xload_ibs ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_ibx ibx ibx 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpwmbuf pwm 0 0 vdd vdd pwm_load sky130_fd_sc_hd__buf_4
 
-* Gear integration, because the trapezoidal method at 4 ns steps still gives an early trip in some cycles (a ramp
-* that reaches VREF 16 ns after its release). The charge tolerance is cut to 1 fC because at the default a latch
-* in the DPWM flipped within one step after a breakpoint, about once in four cycles. KLU is the faster solver for
-* the two capacitor arrays.
-.options klu method=gear chgtol=1e-15
+* Gear integration at the default charge tolerance, as in the DNL bench
+.options klu method=gear
 .tran 1n 20u 0 4n
 
 .control

@@ -23,7 +23,7 @@ cseg seg 0 10f
 .control
 * Only the vectors that the measurements read are kept: a whole-charger run that keeps every node needs about 4 GB.
 save v(pd) v(xdut.xstage.gate_p_small)
-tran 2n 26u
+tran 2n 26u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata release.txt v(pd) v(xdut.xstage.gate_p_small)

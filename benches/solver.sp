@@ -1,7 +1,6 @@
 * Integration and solver options of the whole-charger benches
-* Gear integration, because the trapezoidal method rings on the DPWM's switched nodes, where it took twice the
-* Newton iterations and gave early trips. The charge tolerance is cut to 1 fC because at the default a DPWM latch
-* flipped within one step after a breakpoint. The default sparse solver, not KLU: from power-down to the driver
-* enable KLU took 11 Newton iterations a time point against 4 (40 against 2 in power-down), in a 10 us probe of
-* hold128 at tt, and the same iterations once the stage switched.
-.options method=gear chgtol=1e-15
+* Gear integration, because the trapezoidal method gave runt and glitch pulses on the stage's gates. KLU, the
+* default charge tolerance and a 5 ns maximum step (in each bench's tran line) cost 0.55 times the iterations of the
+* earlier 1 fC tolerance and 2 ns step, with the N_ch = 16 window within 0.03 points, the same pulse count at every
+* code and widths within 0.26 ns rms (121 us of win16 at tt by hand).
+.options klu method=gear

@@ -21,16 +21,17 @@ rbs vdd ibs 100meg
 * ramp reference loop, stepped in a transient
 * The loop corrects VBP once every two cycles from a sampled phase error, so its margin is read from the decay of a
 * step in the code-246 width: a bench capacitor puts 50 fC onto VBP at 30.2 us, about a 1 % step in the ramp current.
-vpd_ramp pd_ramp_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+vpd_ramp pd_ramp_source 0 pwl(0 {vdd} 0.8u {vdd} 0.802u 0)
 rpd_ramp pd_ramp_source pd_ramp 50
 vclk_ramp clk_ramp_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk_ramp clk_ramp_source clk_ramp_in 50
 xclkbuf clk_ramp_in 0 0 vdd vdd clk_ramp sky130_fd_sc_hd__buf_1
+.include sequence.sp
 xcodehigh vdd 0 0 vdd vdd code_high sky130_fd_sc_hd__buf_1
 xcodelow 0 0 0 vdd vdd code_low sky130_fd_sc_hd__buf_1
 xbias vdd 0 pd_ramp ibs_ramp ibx_ramp ibd ibr_ramp bias
-xiref_loop vdd 0 pd_ramp clk_ramp vref ibr_ramp vbp os zr iref
-xdpwm vdd 0 clk_ramp pd_ramp code_low code_high code_high code_low code_high code_high code_high code_high vref vbp ibd pwm_ramp os zr dpwm
+xiref_loop vdd 0 pd_ramp clk_ramp ckd vref ibr_ramp vbp os zr par run slow iref
+xdpwm vdd 0 clk_ramp pd_ramp code_low code_high code_high code_low code_high code_high code_high code_high vref vbp ibd pwm_ramp os zr ckd dpwm
 xload_ibs ibs_ramp ibs_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_ibx ibx_ramp ibx_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpwmbuf pwm_ramp 0 0 vdd vdd pwm_load sky130_fd_sc_hd__buf_4
@@ -73,7 +74,7 @@ end
 set wr_singlescale
 set wr_vecnames
 * gear, as in the DNL bench
-option method=gear chgtol=1e-15
+option method=gear
 save v(clk_ramp) v(pwm_ramp)
 tran 1n 60u 0 4n
 wrdata step.txt v(clk_ramp) v(pwm_ramp)

@@ -10,12 +10,12 @@
 * bench that sets tclamp = 7.0 us lets go of both at the enable.
 *
 * Per corner (the ss corners share one supply and are told apart by the temperature), from hand runs of
-* benches/tankcal.sp with its tank figure (python3 -m divrise.measure tank) on the stage of commit d52d214, and the
-* hold128 run of CI on commit 60b04e7:
+* benches/tankcal.sp with its tank figure (python3 -m divrise.measure tank) on the stage of commit d52d214, and
+* duty_error128_lsb of hand runs of the DNL bench without mismatch on the hold-node DPWM:
 *   corner    R small  R both  (ohm, SW to the reservoir's inner node: the fitted L/R less the 0.05 ohm by which
 *   tt        17.95    8.44     the calibration's clamp exceeds the reservoir's ESR)
-*   ss_cold   20.77    9.82    DPWM width less code/256 at codes 128 and 129, 40 to 55 us after PD release:
-*   ss_hot    22.64    9.88     tt -0.38, ss_cold +0.45, ss_hot -0.15, ff_hot -1.05 LSB
+*   ss_cold   20.77    9.82    DPWM width less code/256 at code 128:
+*   ss_hot    22.64    9.88     tt -0.05, ss_cold +0.96, ss_hot +0.21, ff_hot -0.67 LSB
 *   ff_hot    16.76    7.76    The stage's own level at code 128 is within 1.2 mV of 128/256 of the supply.
 .param duty={code/256}
 .param itrack={5e-6*vdd*1e6/(256*nch)}
@@ -24,7 +24,7 @@
 .param lowv={vdd < 1.7 ? 1 : 0} highv={vdd > 1.9 ? 1 : 0}
 
 * the DPWM's measured level at this code, and the tank's resistance for the segments that run
-blevel level 0 v={duty*vdd} + {vdd/256} * ({lowv} ? (temper < 0 ? 0.45 : -0.15) : {highv} ? -1.05 : -0.38)
+blevel level 0 v={duty*vdd} + {vdd/256} * ({lowv} ? (temper < 0 ? 0.96 : 0.21) : {highv} ? -0.67 : -0.05)
 brsmall rsmall 0 v={lowv} ? (temper < 0 ? 20.77 : 22.64) : {highv} ? 16.76 : 17.95
 brboth rboth 0 v={lowv} ? (temper < 0 ? 9.82 : 9.88) : {highv} ? 7.76 : 8.44
 btarget target 0 v=v(level) - {itrack} * (v(seg) > {vdd/2} ? v(rboth) : v(rsmall))

@@ -29,12 +29,12 @@ cseg seg 0 10f
 
 .control
 * Only the vectors that the measurements read are kept: a whole-charger run that keeps every node needs about 4 GB.
-save v(pvdd) i(vipvdd) v(vdd) i(vivdd) v(clk) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(vc) i(vil) v(seg)
-tran 2n 121u
+save v(pvdd) i(vipvdd) v(vdd) i(vivdd) v(clk) v(xdut.xstage.gate_p_small) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(vc) i(vil) v(seg)
+tran 2n 121u 0 5n
 let ein = integ(v(pvdd)*i(vipvdd) + v(vdd)*i(vivdd))
 set wr_singlescale
 set wr_vecnames
-wrdata win16.txt v(clk) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(vc) i(vil) ein
+wrdata win16.txt v(clk) v(xdut.xstage.gate_p_small) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(vc) i(vil) ein
 
 * segment state when the window opens, the time SEG rises, and the ripple the window sees
 meas tran seg_window find v(seg) at=39u

@@ -11,11 +11,15 @@ LSB_S = 1e-6 / 256
 
 
 def window_edges(table, vdd, first_code, steps):
-    """Rising CLK edges that open the first pulse of first_code and of first_code + steps."""
+    """Rising CLK edges that open the first pulse of first_code and of first_code + steps.
+
+    The select lines move just after the rising edge, inside the DPWM's one-shot, so the code of a cycle is read
+    20 ns after its edge.
+    """
     time, clock = column(table, "time"), column(table, "clk")
     edges = crossings(time, clock, vdd / 2)
-    edges = edges[edges + 5e-9 < time[-1]]
-    codes = codes_at(table, edges, vdd / 2)
+    edges = edges[edges + 20e-9 < time[-1]]
+    codes = codes_at(table, edges + 20e-9, vdd / 2)
     bounds = []
     for code in (first_code, first_code + steps):
         found = np.nonzero(codes == code)[0]
@@ -91,33 +95,39 @@ def clocked_pulses(table, vdd, signal="pwm", window=20e-9):
 
 
 def ramp_widths_by_code(table, vdd, vref, first=0, last=255):
-    """{code: [widths]} from each clocked rising PWM edge to the ramp's crossing of vref, codes first to last.
+    """{code: [widths]} from the rising CLK edge of each clocked pulse to the ramp's crossing of vref, codes first
+    to last.
 
-    The rising PWM edge and the ramp's release come from one logic node, so their time-step error cancels, and
-    the linear ramp interpolates exactly, while the falling PWM edge moves with the time step.
+    The CLK edge follows a source breakpoint, so its saved time holds to a small fraction of the step, where the
+    saved PWM edge can be half a step off. The one-shot's delay adds the same to every width, so DNL keeps it out.
+    The crossing is extrapolated from a straight line through the saved points of the ramp between 0.8 and 0.97
+    of vref, because the array is reset within a step or two of the trip, so a point above vref may already hold
+    the reset, and the comparator's input pair bends the ramp in its last few tens of millivolts. A fast ramp with
+    fewer than three points there takes its line from 0.6 vref up.
     """
     time, ramp = column(table, "time"), column(table, "ramp")
+    edges = crossings(time, column(table, "clk"), vdd / 2)
     found, _ = clocked_pulses(table, vdd)
-    crossings_up = crossings(time, ramp, vref)
     starts = np.array([start for start, _ in found])
     codes = codes_at(table, starts, vdd / 2)
     result = {}
     for (start, end), code in zip(found, codes):
         if not first <= code <= last:
             continue
-        inside = crossings_up[(crossings_up > start) & (crossings_up < end + 20e-9)]
-        if len(inside):
-            result.setdefault(int(code), []).append(inside[0] - start)
-            continue
-
-        # Extrapolate the linear ramp from its last two points, where a long step and the reset both fall
-        # between two saved points and the crossing itself was never saved
         window = np.nonzero((time > start) & (time < end + 20e-9))[0]
-        peak = window[np.argmax(ramp[window])] if len(window) else 0
-        if len(window) < 3 or peak == window[0] or ramp[peak] < 0.8 * vref or ramp[peak] <= ramp[peak - 1]:
+        if len(window) < 3:
+            raise WaveError(f"too few points in the pulse at {start * 1e6:.3f} us")
+        peak = window[np.argmax(ramp[window])]
+        rising = [index for index in window if index <= peak and 0.8 * vref <= ramp[index] <= 0.97 * vref]
+        if len(rising) < 3:
+            rising = [index for index in window if index <= peak and 0.6 * vref <= ramp[index] <= 0.97 * vref]
+        if len(rising) < 2 or ramp[peak] < 0.8 * vref or time[rising[-1]] - time[rising[0]] <= 0:
             raise WaveError(f"the ramp never reaches VREF in the pulse at {start * 1e6:.3f} us")
-        slope = (ramp[peak] - ramp[peak - 1]) / (time[peak] - time[peak - 1])
-        result.setdefault(int(code), []).append(time[peak] + (vref - ramp[peak]) / slope - start)
+        slope, offset = np.polyfit(time[rising], ramp[rising], 1)
+        if slope <= 0:
+            raise WaveError(f"the ramp falls before VREF in the pulse at {start * 1e6:.3f} us")
+        edge = edges[edges <= start][-1]
+        result.setdefault(int(code), []).append((vref - offset) / slope - edge)
     return result
 
 

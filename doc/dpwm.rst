@@ -23,17 +23,36 @@ DPWM (spice/dpwm.sp)
 --------------------
 
 The DPWM turns the 8-bit code into a pulse of code/256 of the clock period. A ramp source charges the binary array
-of cap_mim_m3_1 units, selected by the code, and the comparator at VREF ends the pulse. Both spice/dpwm.sp and
-spice/iref.sp are written by scripts/gen_dpwm.py.
+of cap_mim_m3_1 units, selected by the controller, and a comparator at VREF ends the pulse. Both spice/dpwm.sp and
+spice/iref.sp are written by scripts/gen_dpwm.py. The two blocks hold 99 and 112 MOS devices (the earlier design
+held 223 and 383), and no bistable circuit.
 
 Pulse logic
-   A one-shot of about 5 ns at each rising CLK edge (OS) resets the array's trip latch, and the pulse is
-   NOR(OS, trip). So every cycle starts with its pulse at the end of the one-shot, the trip ends it, and a pulse
-   that has not tripped is ended by the next one-shot. The falling CLK edge plays no part in the pulse. The array
-   is held in reset whenever the pulse is low, and every bottom plate is grounded then, so an off bit starts each
-   ramp from zero charge. PD sets the trip latch, so no pulse starts at PD release. The code latch is open while the
-   array is in reset and the code changes at the falling edge, so it is stable for half a period before it is
-   taken.
+   A one-shot of about 5 ns at each rising CLK edge (OS) clears the tripped state, holds the pulse low and resets
+   the array. When the ramp crosses VREF, the comparator charges a hold node (one array unit of MIM, about 15 fF),
+   and the hold node keeps the pulse low and the array in reset until the next one-shot. The pulse is
+   NOR(OS, hold), so a pulse can start only where the one-shot ends and can end only at a trip or at the next
+   one-shot. The hold node has no feedback, so no step of the transient can flip it, and its pull-up is cut off
+   during the one-shot, so a trip that comes late is ignored and the next cycle still gets its pulse. The
+   comparator's two stages are set to the untripped state by switches on the reset, not by a bias current. PD
+   sets the hold node, so no pulse starts at PD release.
+
+Why a hold node
+   The review of the repaired charger asked for the tripped state to be held either on the array itself, with the
+   ramp reset only by the one-shot, or in an edge-set flip-flop cleared by the trip. The first was built and run:
+   with the ramp rising to VDD after every trip, the ramp sources (L = 8 um) went into triode and their channel
+   charge moved VBP by 1.6 mV in the replica's check cycles, so odd and even codes differed by up to 1.9 LSB
+   (whole DNL bench at tt, before this design). A flip-flop keeps its state in a regenerative latch, which is the
+   failure the review found (a latch node flipped within one step with nothing driving it). The hold node keeps
+   the good part of each. Its state is charge on a capacitor that nothing regenerates, and the array is reset as
+   soon as the trip is held, so the sources stay in saturation.
+
+Select lines
+   The controller's select register follows the code at the rising CLK edge, so the lines settle about 1.5 ns
+   after the edge, inside the one-shot, while the ramp and every bottom plate sit at ground. An off bit's plate
+   follows the ramp back to ground at every reset, so it starts every ramp with no charge. Grounding switches for
+   the reset were tried and taken out, because their junctions loaded the small bits and cost 0.47 LSB of DNL at
+   the carries.
 
 Offset cancellation
    At code 0 the ramp node still holds the ramp source's drain, the reset switch, the comparator input, the
@@ -41,9 +60,8 @@ Offset cancellation
    zero-code replica (node ZR) carries the same loads without the array. From the one-shot until the replica
    crosses VREF, the VREF-side current of a pair that compares ZR with VREF is mirrored into the ramp three times,
    at 1.5 times the ramp current, the replica's own current. This kick delivers the charge that the ramp node
-   holds at code 0, so the pulse width is the code's capacitance alone. The kick tapers out over a few nanoseconds
-   as ZR passes VREF, with no logic edge in its path, so its charge does not move with the time step. At 1.5
-   times the ramp current the ramp stays below VREF during the kick down to about code 7.
+   holds at code 0, so the pulse width is the code's capacitance alone. ZR is reset by the one-shot alone,
+   because the ramp reference's kick pair still needs it after the array has tripped.
 
 Gain
    The ramp current comes from VBP, which the ramp reference (below) sets so that 256 units plus the kick take
@@ -53,20 +71,32 @@ Ramp reference (spice/iref.sp)
 ------------------------------
 
 The full-scale replica is the DPWM's array with every bit on and one unit more, with the same ramp source,
-fixed loads, kick and comparator. It is released with the array on alternate cycles and must trip exactly at the
-next release. A phase detector compares its trip with the end of the next one-shot and a charge pump moves VBP,
-which holds about 50 pF of gate capacitance to VDD. Every term that the array and the replica share (the off-unit
-load, the kick, the comparator delay) drops out of the gain, so gain and offset both follow the design at every
-corner.
+fixed loads, kick and comparator. It is released at the one-shots where the controller's PAR is high and must
+trip at the end of the next one-shot. Its trip is held like the array's, on a hold node that only the release
+clears. A phase detector compares that trip with the end of the next one-shot and a charge pump moves VBP,
+which holds 50 pF of MIM to VDD. Every term that the array and the replica share (the off-unit load, the kick,
+the comparator delay) drops out of the gain, so gain and offset both follow the design at every corner.
 
-- The pump runs at 2.4 uA for the first three updates after PD and at 0.8 uA after that, loop gains near 0.5 and
-  0.2 per update. The lower gain keeps the comparators' time-step noise out of VBP.
+The sequencing is the controller's, stepped at the falling CLK edge, half a period from any one-shot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Function
+   * - PAR
+     - Cycle parity. High from the falling edge before a release to the falling edge after it. It releases the
+       replica and enables the replica's kick pair
+   * - RUN
+     - Low for the first two falling edges after the synchroniser passes PD release. While it is low the preset
+       holds VBP and the phase detector is off
+   * - SLOW
+     - Drops the charge pump from 2.4 uA to 0.8 uA from the sixteenth falling edge
+
+- The phase detector's reference is the end of the one-shot in the half cycle with PAR low and CLK high. It is
+  built from CLK, CLK delayed by two thirds of the one-shot (CKD, from the DPWM's delay chain) and OS, so it cannot
+  glitch at the rising edge, and the early window outlasts the falling edge where PAR rises.
 - Each side of the phase detector stays on for about 3 ns past the other event, so both sides pump at lock and a
   small error is never lost in the gates' dead zone.
-- Until the second one-shot after PD, ten diode-connected halves of the ramp source and a 38 uA sink from the bias
-  preset VBP near its lock. From VDD the replicas would never trip.
-- The 50 pF on VBP holds the parity ripple from the replica's two-cycle ramp under 0.03 % of the ramp current.
-- The replica's kick comes from a second pair on ZR, switched on at the falling CLK edge before the release,
-  while the replica is held in reset, and off at the falling edge after it.
-- Flip-flops have non-overlapping enables and about 8 fF of gate on each storage node, to avoid a toggle racing
-  through both latches and a latch upset under a coarse time step.
+- Until RUN rises, twenty diode-connected halves of the ramp source and a 38 uA sink from the bias preset VBP near
+  its lock. From VDD the replicas would never trip.

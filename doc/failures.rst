@@ -83,6 +83,22 @@ Early trips under trapezoidal integration
    Cause: with floating bottom plates and the trapezoidal method at 4 ns steps, the ramp reached VREF 16 ns after its release in some cycles. Grounding every bottom plate during reset removed most of it, but the trapezoidal method still gave an occasional early trip and took about twice the Newton iterations of gear in the whole charger.
    Fix: the whole-charger and DPWM benches run gear integration, which was also the faster method there.
 
+Tripped state held on the ramp moved VBP
+   Cause: the first race-free DPWM held the trip on the array itself, with the ramp reset only by the one-shot. Every ramp then rose to VDD after its trip, the ramp sources (12/8 um halves) went into triode, and their channel charge moved VBP by 1.6 mV while the full-scale replica sat at VDD in its check cycles. Odd and even codes differed by up to 1.9 LSB above code 140 (``dnl_lsb`` 1.86 at code 240, whole DNL bench at tt by hand).
+   Fix: the trip charges a hold node that only the one-shot clears, and the array is reset as soon as the trip is held, so the sources stay in saturation. The same DNL bench then read 0.41 LSB with every duty error within 0.06 LSB.
+
+Reset switches on the bottom plates cost DNL at the carries
+   Cause: a second switch on every bit, grounding its plate during the reset, added a junction to each of the small bits that the big bits share among 32 units. The carries at multiples of 8 read 0.3 to 0.47 LSB. Gating the select switches with the reset instead took 48 more devices and 40 % more CPU in the DNL bench.
+   Fix: neither. The select lines move only inside the one-shot, while the ramp and every plate sit at ground, and an off plate follows the ramp back to ground at every reset.
+
+DPWM widths moved with the time step
+   Cause: against a 0.25 ns reference run over codes 120 to 135 and 240 to 246 at tt, the DNL bench at its 4 ns step read widths up to 0.42 LSB off. Three terms added up: the 8 um reset switch's charge injection at the release, the kick's taper integrated at 4 ns, and the width read from the saved PWM edge, which can sit half a step off.
+   Fix: a 1 um reset switch (the hold node leaves it tens of nanoseconds to clear the ramp), a bench source with a breakpoint every nanosecond for the first 65 ns of each cycle, and widths read from the rising CLK edge to the ramp's crossing, extrapolated from a line through 0.8 to 0.97 of VREF. The bench's widths then agree with the reference within 0.05 LSB at tt.
+
+Ramp crossing read through the reset
+   Cause: once the array resets right after the trip, the first saved point above VREF can already hold the reset, and interpolating across it read up to 9 ns late (``dnl_lsb`` 2.3 at code 219 by hand). A 10 ns maximum step moved DNL to 3.9 LSB the same way.
+   Fix: the line through the ramp's points below VREF (above), and the 4 ns step.
+
 Model check fails on narrow multi-finger switches
    Cause: the kit's nfet_01v8 model stops with a fatal parameter check at the ss corner for 0.42 um fingers from four fingers up.
    Fix: wide array switches are repeated pairs of fingers.

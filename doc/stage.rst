@@ -64,8 +64,8 @@ Layout
 The stage and its drivers are drawn by layout/stage.py, which reads the
 devices from spice/stage.sp and writes build/layout/stage.gds. You build it
 with ``make layout`` and check it with ``signoff run signoff/stage.toml --only
-drc,lvs``. ``signoff extract signoff/stage.toml stage`` writes the extracted
-netlist that the benches simulate.
+drc,lvs``. ``make`` also extracts it with Magic and writes the netlist that
+the benches simulate, build/stage_merged.spice (see Merged extraction).
 
 .. image:: stage_layout.png
 
@@ -141,6 +141,51 @@ Each corner takes about 6 minutes of one core. With the extracted stage in
 place of the schematic, benches/overlap.sp at tt gives overlap_ns of 0,
 dead_rise_ns of 1.33, dead_fall_ns of 1.82, an SW pulse of 38.2 ns and an SW
 gap of 30.1 ns, and takes 87 s.
+
+Merged extraction
+-----------------
+
+Because the extraction holds capacitance only, the fingers of each device sit
+in parallel on the schematic's nets. ``make`` therefore merges them with
+scripts/merge_fingers.py. MOS devices that share gate, body, model and L and
+the same two nets for drain and source (in either order) become one device
+with the summed W, nf, ad, as, pd and ps. Every capacitor is kept. The result,
+build/stage_merged.spice, has 63 devices (the 61 of the schematic and the two
+sense dummies) and the full 1570.5 fF. signoff/stage.toml names it as the
+stage's extracted netlist, so LVS matches it against the schematic and
+stage16 simulates it. Because ``signoff extract`` would then return this file,
+the Makefile asks it for Magic's own netlist with ``-D merged=`` and writes
+that to build/magic/stage.spice.
+
+The table compares stage16 on both netlists, from ``signoff run
+signoff/stage.toml`` (merged, SIGNOFF PASS) and ``signoff sim
+signoff/stage.toml stage16 -D merged=`` (Magic's), both on 4bebb32 with the
+merge added. Times are the wall time of each corner's ngspice run. The machine
+was more heavily loaded during the runs on Magic's netlist, so the time ratio
+is approximate.
+
+  Corner   Magic's netlist      Merged netlist
+  tt       96.166 %, 542 s      96.069 %, 61 s
+  ss_cold  95.753 %, 535 s      95.729 %, 70 s
+  ss_hot   95.520 %, 745 s      95.507 %, 58 s
+  ff_hot   96.099 %, 672 s      96.158 %, 52 s
+
+The whole ``signoff run signoff/stage.toml`` on two cores took 2 min 9 s.
+In ``signoff sim`` of the charger configuration with the stage given its
+layout and the merged netlist, benches/overlap.sp at tt gives overlap_ns of 0,
+dead_rise_ns of 1.297, dead_fall_ns of 1.689, an SW pulse of 38.09 ns and an SW
+gap of 30.04 ns, in a 21 s run.
+
+Note that the merged netlist is not an exact equivalent of Magic's. The kit's
+MOS models carry a body resistance network (rbodymod = 1) of fixed 50 ohm
+resistors in every device, which do not scale with nf, so a merged switch has
+its finger count times the body resistance of its fingers in parallel. Drain
+current and gate capacitance agree to five digits, but with the gate on and
+VDS = 0.9 V the drain of the merged big NMOS switch shows 15 % more
+capacitance at 1 MHz than its 58 fingers, and 23 % for the 116 fingers of the
+big PMOS. With the five body resistors scaled by 1/nf the merged NMOS and its
+fingers agree. The schematic's switches are single devices with the same
+network, so on this point the merged netlist behaves as the schematic does.
 
 Results
 -------

@@ -46,10 +46,6 @@ class Netlist:
         self.add(mos(name + 'n', y, a, 'VSS', 'VSS', N, wn, l, note))
         self.add(mos(name + 'p', y, a, 'VDD', 'VDD', P, wp, l))
 
-    def tg(self, name, x, y, gate_n, gate_p):
-        self.add(mos(name + 'n', x, gate_n, y, 'VSS', N, 0.42, 0.15))
-        self.add(mos(name + 'p', x, gate_p, y, 'VDD', P, 0.84, 0.15))
-
     def nand(self, name, inputs, y, wn=0.84, wp=0.84, note=None):
         node = y
         for i, a in enumerate(inputs):
@@ -65,16 +61,6 @@ class Netlist:
         self.add(mos(name + 'p1', name.lower() + '_x', a, 'VDD', 'VDD', P, wp, 0.15))
         self.add(mos(name + 'p2', y, b, name.lower() + '_x', 'VDD', P, wp, 0.15))
 
-    def hold(self, name, node):
-        # About 8 fF of gate on each storage node. A latch node of 2 fF swings less charge than the transient's
-        # charge tolerance, and a coarse step could then flip it unseen.
-        self.add(mos(name, 'VSS', node, 'VSS', 'VSS', N, 1, 1))
-
-    def slow_inv(self, name, a, y, note=None):
-        # Edges of a few nanoseconds on a kick steering gate, so the kick tapers over several time steps
-        self.inv(name, a, y, 0.42, 0.84, 2, note)
-        self.hold(name + 'C', y)
-
     def nor3(self, name, inputs, y, wn=0.42, wp=2.52):
         node = 'VDD'
         for i, a in enumerate(inputs):
@@ -82,37 +68,6 @@ class Netlist:
             below = y if i == len(inputs) - 1 else f'{name.lower()}_{i}'
             self.add(mos(f'{name}p{i}', below, a, node, 'VDD', P, wp, 0.15))
             node = below
-
-    def latch(self, name, set_, reset, q, qb):
-        # reset-dominant NOR latch
-        self.nor2(name + 'R', reset, qb, q)
-        self.nor2(name + 'S', set_, q, qb)
-        self.hold(name + 'HQ', q)
-        self.hold(name + 'HQB', qb)
-
-    def phases(self, clock, clock_b, master, slave):
-        # Non-overlapping enables for the flip-flops, so a toggle can never race through both latches at once
-        self.nor2(master.upper() + 'G', clock_b, slave, master)
-        self.nor2(slave.upper() + 'G', clock, master, slave)
-        self.inv(master.upper() + 'I', master, master + 'b')
-        self.inv(slave.upper() + 'I', slave, slave + 'b')
-        self.add(f'Cw_{master} {master} VSS 3f')
-        self.add(f'Cw_{slave} {slave} VSS 3f')
-
-    def flop(self, name, d, master, slave, reset, q, qb):
-        # The master follows D while the clock is high and the slave takes it at the falling edge. Reset must come
-        # with the clock high, which holds for OS in power-down.
-        m, mq, mf, s = (f'{name.lower()}_{tag}' for tag in ('m', 'mq', 'mf', 's'))
-        self.tg(name + 'TM', d, m, master, master + 'b')
-        self.nor2(name + 'GM', m, reset, mq)
-        self.inv(name + 'IM', mq, mf)
-        self.tg(name + 'TMF', mf, m, master + 'b', master)
-        self.tg(name + 'TS', mq, s, slave, slave + 'b')
-        self.nor2(name + 'GS', s, reset, q)
-        self.inv(name + 'IS', q, qb)
-        self.tg(name + 'TSF', qb, s, slave + 'b', slave)
-        self.hold(name + 'HM', m)
-        self.hold(name + 'HS', s)
 
     def switch(self, name, drain, gate, fingers, note=None):
         # The kit's nfet_01v8 model fails its parameter check at the ss corner from four fingers of 0.42 um, so
@@ -149,26 +104,40 @@ class Netlist:
             self.add(mos(f'{name}{index}', drain, gate, 'VDD', 'VDD', PRAMP, RAMP_W, RAMP_L,
                          note if index == 0 else None, RAMP_NF))
 
-    def node_fixed(self, tag, node, reset, note_reset=None):
-        # Fixed load of every ramp node: reset switch, the kick switch's junction and the top-plate route
-        self.add(mos('MRS' + tag, node, reset, 'VSS', 'VSS', N, 4, 0.15, note_reset))
+    def node_fixed(self, tag, node, reset):
+        # Fixed load of every ramp node: reset switch and the top-plate route
+        self.add(mos('MRS' + tag, node, reset, 'VSS', 'VSS', N, 1, 0.15,
+                     'small, so its charge injection at the release moves with no time step; empties 4 pF in 10 ns'))
         self.add(f'Cw_{node} {node} VSS 20f')
 
-    def comparator(self, tag, ramp, trip, bias):
-        # Two-stage comparator, the ramp on the output-side gate of an NMOS pair at VREF
+    def hold_node(self, tag, tripped_b, clear, hold):
+        # The tripped state lives on a capacitor that only the clear discharges and that nothing regenerates, so
+        # no upset of it can reopen a pulse. The comparator charges it through a pull-up that the clear cuts off,
+        # and power-down sets it.
+        t = tag
+        self.add(mos(f'MHS{t}', f'hs{t}', tripped_b, 'VDD', 'VDD', P, 0.84, 0.15))
+        self.add(mos(f'MHC{t}', f'h{t}', clear, f'hs{t}', 'VDD', P, 0.84, 0.15))
+        self.add(mos(f'MHR{t}', f'h{t}', clear, 'VSS', 'VSS', N, 0.84, 0.15))
+        self.add(mos(f'MHP{t}', f'h{t}', 'pdb', 'VDD', 'VDD', P, 0.42, 0.15))
+        self.add(f'XCH{t} h{t} VSS {UNIT} $ one array unit, about 15 fF')
+        self.inv(f'IH{t}a', f'h{t}', f'hb{t}')
+        self.inv(f'IH{t}b', f'hb{t}', hold)
+
+    def comparator(self, tag, ramp, bias, clear, clear_b):
+        # Two-stage comparator, the ramp on the output-side gate of an NMOS pair at VREF. The reset sets both
+        # stages to the untripped state with switches.
         t = tag
         self.add(mos(f'MT{t}', f'tail{t}', bias, 'VSS', 'VSS', N, 2, 2, '2 uA tail'))
         self.add(mos(f'MA1{t}', f'o1n{t}', 'VREF', f'tail{t}', 'VSS', N, 2, 0.5))
         self.add(mos(f'MA2{t}', f'o1{t}', ramp, f'tail{t}', 'VSS', N, 4, 2))
         self.add(mos(f'ML1{t}', f'o1n{t}', f'o1n{t}', 'VDD', 'VDD', PLVT, 4, 2, 'lvt load keeps the pair in saturation at ss_cold'))
         self.add(mos(f'ML2{t}', f'o1{t}', f'o1n{t}', 'VDD', 'VDD', PLVT, 4, 2))
-        self.add(mos(f'MO1{t}', f'o1{t}', 'pdb', 'VDD', 'VDD', P, 0.42, 0.15))
+        self.add(mos(f'MC1{t}', f'o1{t}', clear_b, 'VDD', 'VDD', P, 0.84, 0.15))
         self.add(mos(f'MB{t}', f'o2{t}', f'o1{t}', f'mbs{t}', 'VDD', PLVT, 0.84, 0.35, 'small gate keeps o1 fast'))
         self.add(mos(f'MBP{t}', f'mbs{t}', 'PD', 'VDD', 'VDD', P, 1.68, 0.15, 'cuts the lvt leakage in power-down'))
-        self.add(mos(f'MBS{t}', f'o2{t}', bias, 'VSS', 'VSS', N, 1, 2, '1 uA pull-down, only the reset edge is slow'))
-        self.add(mos(f'MO2{t}', f'o2{t}', 'PD', 'VSS', 'VSS', N, 0.42, 0.15))
-        self.inv(f'IC{t}a', f'o2{t}', f'o3{t}')
-        self.inv(f'IC{t}b', f'o3{t}', trip)
+        self.add(mos(f'MBS{t}', f'o2{t}', bias, 'VSS', 'VSS', N, 1, 2, '1 uA holds o2 low until the trip'))
+        self.add(mos(f'MC2{t}', f'o2{t}', clear, 'VSS', 'VSS', N, 0.84, 0.15))
+        self.inv(f'IC{t}', f'o2{t}', f'o3{t}')
         self.add(f'Cw_o1{t} o1{t} VSS 1f')
         self.add(f'Cw_o2{t} o2{t} VSS 1f')
 
@@ -178,24 +147,27 @@ class Netlist:
         self.add(mos('MBX', port, 'PD', 'VSS', 'VSS', N, 0.42, 0.15))
 
 
+def parts(fingers):
+    return [min(2, fingers - start) for start in range(0, fingers, 2)]
+
+
 def dpwm():
-    net = Netlist('Capacitor-array DPWM', 'dpwm VDD VSS CLK PD C0 C1 C2 C3 C4 C5 C6 C7 VREF VBP IBD PWM OS ZR')
+    net = Netlist('Capacitor-array DPWM', 'dpwm VDD VSS CLK PD C0 C1 C2 C3 C4 C5 C6 C7 VREF VBP IBD PWM OS ZR CKD')
     add = net.add
 
     add('* Comparator bias')
     net.bias_diode('IBD')
     add()
 
-    # The one-shot resets everything at the rising CLK edge and its end starts the pulse, so no pulse ever
-    # depends on the falling edge. PD holds it high.
+    # The one-shot clears the tripped state, holds the pulse low and resets the array; its end starts the pulse.
     add('* One-shot at the rising CLK edge')
-    net.inv('IOD1', 'CLK', 'ckd1', 0.42, 0.42, 2, 'long devices set about 6 ns')
-    net.inv('IOD2', 'ckd1', 'ckd2', 0.42, 0.42, 2)
-    net.inv('IOD3', 'ckd2', 'ckd3', 0.42, 0.42, 2)
+    net.inv('IOD1', 'CLK', 'ckd1', 0.42, 0.42, 2, 'long devices set about 5 ns')
+    net.inv('IOD2', 'ckd1', 'CKD', 0.42, 0.42, 2)
+    net.inv('IOD3', 'CKD', 'ckd3', 0.42, 0.42, 2)
     net.nand('GOS1', ['CLK', 'ckd3'], 'osn')
-    net.inv('IOSC', 'osn', 'osc')
-    net.nand('GOS2', ['osn', 'pdb'], 'OS', 1.68, 1.68)
-    net.inv('IOS', 'OS', 'osb')
+    net.nor2('GOS2', 'osn', 'PD', 'osi', 0.84, 1.68)
+    net.inv('IOSB', 'osi', 'osb', 1, 2)
+    net.inv('IOS', 'osb', 'OS', 2, 4, note='drives about 60 fF of switch gates')
     add('Cw_ckd ckd3 VSS 2f')
     add('Cw_os OS VSS 10f')
     add()
@@ -205,9 +177,13 @@ def dpwm():
     net.source('MRD', 'ramp', 1, 'drain of a third half held off, as on the zero-code replica', 'VDD')
     net.kick_outputs('MKO', 'ramp', 'kg')
     add(mos('MKBD', 'VSS', 'ramp', 'VSS', 'VSS', N, 2, 0.5, 'gate of the replica kick pair on ZR, held off'))
-    net.node_fixed('', 'ramp', 'rst', 'clears 3.9 pF within the 6 ns one-shot')
+    net.node_fixed('', 'ramp', 'rst')
     add()
 
+    # Bit k is 2^k units on one bottom-plate strap, switched by the controller's select line. An off bit's plate
+    # follows the ramp back to ground at every reset, and the select lines move only inside the one-shot, while
+    # the ramp and every plate sit at ground, so an off bit starts every ramp with no charge.
+    junction_area = junction_perimeter = switch_width = 0
     for k in range(8):
         add(f'* Bit {k}')
         units = 2 ** k
@@ -215,21 +191,27 @@ def dpwm():
             add(f'XC{k}_{j} ramp b{k} {UNIT}')
         fingers = switch_fingers(k)
         note = f'{fingers} finger{"s" if fingers > 1 else ""} of 0.42/0.15 for {units} unit{"s" if units > 1 else ""}'
-        net.switch(f'MS{k}', f'b{k}', f'sel{k}', fingers, note)
+        net.switch(f'MS{k}', f'b{k}', f'C{k}', fingers, note)
         add(f'Cw_b{k} b{k} VSS {STRAP_FF * units:g}f $ bottom-plate strap, {STRAP_FF:g} fF per unit')
+        add(f'Cw_c{k} C{k} VSS {max(1, 0.3 * units):g}f $ select line, 0.3 fF per unit passed')
+        switch_width += 0.42 * fingers
+        junction_area += 0.1218 * len(parts(fingers))
+        junction_perimeter += 1.42 * len(parts(fingers))
         add()
 
     # The replica carries the ramp's load at code 0: its own source, reset and comparator input, the kick
-    # outputs' drains, and each bit's off switch with its strap, without the capacitor in series with them. The
-    # ramp carries a dummy of the second kick pair's gate, which the full-scale replica puts on this node.
+    # outputs' drains, and each bit's switches with its strap, without the capacitor in series with them. The
+    # select switches are off here, so one device of their summed width and drain junction stands for them. The
+    # replica is reset by the one-shot alone, because the replica kick pair in the ramp reference still needs it
+    # after the array has tripped.
     add('* Zero-code replica')
     net.source('MZ', 'ZR', 3, '1.5 times the ramp current, the kick current')
     for index in range(3):
         add(mos(f'MKZ{index}', 'ZR', 'VDD', 'VDD', 'VDD', PRAMP, 1, 0.5, 'kick output drain, held off' if index == 0 else None))
     add(mos('MKZC', 'VSS', 'ZR', 'VSS', 'VSS', N, 4, 2, 'comparator input gate, as on the ramp'))
     net.node_fixed('Z', 'ZR', 'OS')
-    for k in range(8):
-        net.switch(f'MSZ{k}', 'ZR', 'VSS', switch_fingers(k))
+    add(f'XMSZ ZR VSS VSS VSS sky130_fd_pr__{N} w={switch_width:.4g} l=0.15 ad={junction_area:.4g} as={junction_area:.4g} '
+        f'pd={junction_perimeter:.4g} ps={junction_perimeter:.4g} $ the select switches, summed')
     add(f'Cw_zstrap ZR VSS {STRAP_FF * 255:g}f $ the off bits\' straps')
     add()
 
@@ -242,52 +224,31 @@ def dpwm():
     add()
 
     add('* Comparator at VREF')
-    net.comparator('M', 'ramp', 'mtrip', 'IBD')
+    net.comparator('M', 'ramp', 'IBD', 'rst', 'rstb')
     add()
 
-    # PD sets the array's trip latch and only a clock one-shot clears it, so no pulse starts at PD release.
-    add('* Trip latches, cleared by the one-shot')
-    net.nor2('LMR', 'osc', 'mqb', 'mq', 1.68, 6.72)
-    net.nor3('LMS', ['mtrip', 'PD', 'mq'], 'mqb', 1.68, 10.08)
-    net.hold('LMHQ', 'mq')
-    net.hold('LMHQB', 'mqb')
-    add()
-
-    add('* Pulse and reset')
-    # The reset follows the pulse through two more stages, so the trip latch has set before the ramp falls and
-    # takes the comparator's output away.
-    net.nor2('GPW', 'OS', 'mq', 'pwi', 0.84, 3.36)
-    net.inv('IRD1', 'pwi', 'rsd1')
-    net.inv('IRD2', 'rsd1', 'rsd2')
-    net.inv('IRS', 'rsd2', 'rst', 1.68, 3.36)
-    net.inv('IRSB', 'rst', 'rstb', 0.84, 1.68)
+    # The trip sets the hold node, which keeps the pulse low and the array in reset until the next one-shot. A
+    # pulse can therefore start only where the one-shot ends. The array is reset at once after the trip, so the
+    # ramp sources never reach triode, whose gate charge would move VBP.
+    add('* Tripped state, pulse and reset')
+    net.hold_node('M', 'o3M', 'OS', 'hold')
+    net.nor2('GPW', 'OS', 'hold', 'pwi', 0.84, 3.36)
     net.inv('IPW1', 'pwi', 'pwb')
     net.inv('IPW2', 'pwb', 'PWM', 0.84, 1.68)
-    add('* Wire-load estimates: rst 5 fF, PWM 5 fF')
-    add('Cw_rst rst VSS 5f')
+    net.nor2('GRS', 'OS', 'hold', 'rstb', 0.84, 3.36)
+    net.inv('IRS', 'rstb', 'rst', 2, 4, note='drives the ramp reset and the comparator clear')
+    add('* Wire-load estimates: PWM 5 fF, rst 10 fF, CKD 3 fF to the ramp reference')
     add('Cw_pwm PWM VSS 5f')
-    add()
-
-    # Every bottom plate is grounded from the trip to the one-shot, so an off bit starts each ramp with no charge on
-    # its floating plate. The plates are let go at the start of the one-shot, while the ramp is still held at
-    # ground, because switches still on at the release would load the ramp with the off bits for a while.
-    net.inv('IMQN', 'mq', 'mqn', 0.84, 1.68)
-    add('* Code latches, open while the array is in reset')
-    add('* Wire-load estimates: sel lines 0.3 fF per unit passed, at least 1 fF')
-    for k in range(8):
-        net.tg(f'TL{k}a', f'C{k}', f'l{k}', 'rst', 'rstb')
-        net.inv(f'IL{k}a', f'l{k}', f'lb{k}')
-        net.inv(f'IL{k}b', f'lb{k}', f'lk{k}')
-        net.tg(f'TL{k}b', f'lk{k}', f'l{k}', 'rstb', 'rst')
-        net.nand(f'GL{k}', [f'lb{k}', 'mqn'], f'sel{k}')
-        add(f'Cw_sel{k} sel{k} VSS {max(1, 0.3 * 2 ** k):g}f')
+    add('Cw_rst rst VSS 10f')
+    add('Cw_ckd2 CKD VSS 3f')
     add()
     add('.ends dpwm')
     return net.lines
 
 
 def iref():
-    net = Netlist('Ramp reference, locked to a full-scale replica', 'iref VDD VSS PD CLK VREF IBR VBP OS ZR')
+    net = Netlist('Ramp reference, locked to a full-scale replica',
+                  'iref VDD VSS PD CLK CKD VREF IBR VBP OS ZR PAR RUN SLOW')
     add = net.add
 
     add('* Bias')
@@ -295,81 +256,67 @@ def iref():
     add()
 
     # The full-scale replica is the DPWM array with every bit on and one unit more. It is released with the
-    # array on alternate cycles and takes the same kick, so it must trip at the next release when t(256) - t(0)
-    # is one clock period. The off units, the kick and the comparator delay then drop out of the gain.
+    # array at the one-shots where PAR is high and takes the same kick, so it must trip at the end of the next
+    # one-shot when t(256) - t(0) is one clock period. The off units, the kick and the comparator delay then drop
+    # out of the gain. Its bottom plates are tied to VSS, because a switch that is always on adds nothing that the
+    # ramp node sees.
     add('* Full-scale replica')
     net.source('MF', 'full', 2, 'same device as the DPWM ramp source')
     net.source('MFD', 'full', 1, 'drain held off, as on the DPWM ramp', 'VDD')
     net.kick_outputs('MKF', 'full', 'kgf')
-    net.node_fixed('F', 'full', 'rstf')
+    net.node_fixed('F', 'full', 'rstF')
     for k in range(8):
-        units = 2 ** k
-        for j in range(units):
-            add(f'XC{k}_{j} full fb{k} {UNIT}')
-        net.switch(f'MS{k}', f'fb{k}', 'VDD', switch_fingers(k))
-        add(f'Cw_fb{k} fb{k} VSS {STRAP_FF * units:g}f')
-    add(f'XCX full fbx {UNIT}')
-    add(mos('MSX', 'fbx', 'VDD', 'VSS', 'VSS', N, 0.42, 0.15, 'unit 256'))
-    add(f'Cw_fbx fbx VSS {STRAP_FF:g}f')
-    net.comparator('F', 'full', 'ftrip', 'IBR')
+        for j in range(2 ** k):
+            add(f'XC{k}_{j} full VSS {UNIT}')
+    add(f'XCX full VSS {UNIT} $ unit 256')
+    net.comparator('F', 'full', 'IBR', 'rstF', 'rstFb')
     add()
 
-    add('* Cycle parity and loop enable, stepped at the end of each one-shot')
-    net.inv('IOSB', 'OS', 'osb')
-    net.phases('OS', 'osb', 'fm', 'fs')
-    net.flop('FP', 'pb', 'fm', 'fs', 'PD', 'par', 'pb')
-    net.flop('F1', 'VDD', 'fm', 'fs', 'PD', 'q1', 'q1b')
-    net.flop('F2', 'q1', 'fm', 'fs', 'PD', 'q2', 'q2b')
-    net.flop('F3', 'q2', 'fm', 'fs', 'PD', 'run', 'runb')
-    net.flop('F4', 'run', 'fm', 'fs', 'PD', 'q4', 'q4b')
-    net.flop('F5', 'q4', 'fm', 'fs', 'PD', 'q5', 'q5b')
-    net.flop('F6', 'q5', 'fm', 'fs', 'PD', 'q6', 'q6b')
-    net.flop('F7', 'q6', 'fm', 'fs', 'PD', 'q7', 'q7b')
-    net.flop('F8', 'q7', 'fm', 'fs', 'PD', 'slow', 'fast')
+    # The replica's trip is held like the array's and cleared by the one-shots where PAR is high, which also
+    # release the replica.
+    add('* Tripped state and reset of the replica')
+    net.nand('GRF', ['OS', 'PAR'], 'rfb')
+    net.inv('IRF', 'rfb', 'rf')
+    net.hold_node('F', 'o3F', 'rf', 'holdF')
+    net.nor2('GRS', 'rf', 'holdF', 'rstFb', 0.84, 3.36)
+    net.inv('IRS', 'rstFb', 'rstF', 2, 4)
     add()
 
-    add('* Replica trip latch, reset and kick')
-    net.nand('GRF1', ['OS', 'par'], 'rfn1')
-    net.nand('GRF2', ['rfn1', 'pdb'], 'rf')
-    net.latch('LF', 'ftrip', 'rf', 'fq', 'fqb')
-    net.inv('IFQ', 'fq', 'fqn')
-    net.inv('IRF', 'rf', 'rfb')
-    net.nand('GRS', ['fqn', 'rfb'], 'rstf', 1.68, 1.68)
-    add()
-
-    # The replica takes the kick only in the cycle of its release. A second kick pair on the zero-code replica is
-    # switched on at the falling CLK edge before the release, while the replica is held in reset, so it is fully on
-    # at the release, and off at the falling edge after it, when the kick is over. A pair of its own keeps the
-    # DPWM's kick mirror undisturbed when this one switches.
+    # The replica takes the kick only in the cycle of its release. The controller raises PAR at the falling edge
+    # before the release and drops it at the falling edge after, so the replica's kick pair is fully on through
+    # the release's one-shot and off through the next. A pair of its own keeps the DPWM's kick mirror undisturbed.
     add('* Kick for the release cycle')
-    net.nor2('GKS', 'CLK', 'pb', 'kset')
-    net.nor2('GKR', 'CLK', 'par', 'kreset')
-    net.latch('LK', 'kset', 'kreset', 'ken', 'kenb')
-    net.kick_pair('F', 'ZR', 'kgf', 'ken')
+    net.kick_pair('F', 'ZR', 'kgf', 'PAR')
     add()
 
-    # Early: the replica tripped before the next release, so the current is high and VBP must rise. Each side
-    # stays on for about 3 ns past the other event, so both pump at lock and a small error is never lost in the
-    # gates' dead zone.
+    # With PAR low, the CLK-high half after the one-shot is the reference. Late: the replica has not tripped once
+    # the one-shot has ended, so the current is low and VBP must fall. Early: it tripped before the end. CKD is CLK
+    # delayed by two thirds of the one-shot, so z cannot glitch at the rising edge, and the early window outlasts
+    # the falling edge, where PAR rises. Each side stays on about 3 ns past the other event, so both pump at lock
+    # and a small error is never lost in the gates' dead zone.
     add('* Phase detector')
-    net.inv('IPD1', 'par', 'pard1', 0.42, 0.42, 2, 'about 3 ns of overlap')
-    net.inv('IPD2', 'pard1', 'pard', 0.42, 0.42, 2)
-    net.inv('IFD1', 'fq', 'fqd1', 0.42, 0.42, 2)
-    net.inv('IFD2', 'fqd1', 'fqd', 0.42, 0.42, 2)
-    net.inv('IFDN', 'fqd', 'fqdn')
-    net.nand('GUP', ['fq', 'pard1', 'run'], 'upb')
-    net.nand('GDN', ['par', 'fqdn', 'osb', 'run'], 'dnb')
+    net.inv('IPAR', 'PAR', 'parb')
+    net.inv('IOSB', 'OS', 'osb')
+    net.nand('GZ', ['CLK', 'CKD', 'osb'], 'zb')
+    net.inv('IZ', 'zb', 'z')
+    net.inv('IZD1', 'zb', 'zd1', 0.42, 0.42, 2, 'about 3 ns of overlap')
+    net.inv('IZD2', 'zd1', 'zbd', 0.42, 0.42, 2)
+    net.inv('IFD1', 'hbF', 'ftd1', 0.42, 0.42, 2)
+    net.inv('IFD2', 'ftd1', 'ftdn', 0.42, 0.42, 2)
+    net.nand('GUP', ['holdF', 'parb', 'zbd', 'RUN'], 'upb')
+    net.nand('GDN', ['z', 'parb', 'ftdn', 'RUN'], 'dnb')
     net.inv('IDN', 'dnb', 'dn')
     add()
 
-    # The pump runs at 2.4 uA, a loop gain near 0.5 per update, for the first three updates after PD and then at
+    # The pump runs at 2.4 uA, a loop gain near 0.5 per update, until the controller raises SLOW and then at
     # 0.8 uA. The lower gain keeps the comparators' time-step noise out of VBP.
     add('* Charge pump on VBP, 2.4 uA at start and 0.8 uA after')
+    net.inv('IFAST', 'SLOW', 'fast')
     add(mos('MCPN', 'cpp', 'IBR', 'VSS', 'VSS', N, 1, 2, '1 uA into the PMOS mirror'))
     add(mos('MCPD', 'cpp', 'cpp', 'VDD', 'VDD', PRAMP, 2, 2))
     add(mos('MCPU', 'cpu', 'cpp', 'VDD', 'VDD', PRAMP, 1.6, 2, '0.8 uA up'))
     add(mos('MCPUF', 'cpuf', 'cpp', 'VDD', 'VDD', PRAMP, 3.2, 2, '1.6 uA more up at start'))
-    add(mos('MSWUF', 'cpu', 'slow', 'cpuf', 'VDD', P, 0.42, 0.15))
+    add(mos('MSWUF', 'cpu', 'SLOW', 'cpuf', 'VDD', P, 0.42, 0.15))
     add(mos('MSWU', 'VBP', 'upb', 'cpu', 'VDD', P, 0.42, 0.15))
     add(mos('MCPL', 'cpd', 'IBR', 'VSS', 'VSS', N, 0.8, 2, '0.8 uA down'))
     add(mos('MCPLF', 'cpdf', 'IBR', 'VSS', 'VSS', N, 1.6, 2, '1.6 uA more down at start'))
@@ -377,31 +324,30 @@ def iref():
     add(mos('MSWD', 'VBP', 'dn', 'cpd', 'VSS', N, 0.42, 0.15))
     add()
 
-    # Ten diodes of the ramp source and a 38 uA sink from the bias set VBP near its lock until the second
-    # one-shot after PD, because from VDD the replicas would never trip and the phase detector would wait for ever.
-    # The sink is ten times the ramp current so that VBP's 50 pF settles within a microsecond.
+    # Until the controller raises RUN, twenty diode-connected halves of the ramp source and a 38 uA sink from the
+    # bias hold VBP near its lock, because from VDD the replicas would never trip. The sink is ten times the
+    # ramp current so that VBP's 50 pF settles within a microsecond.
     add('* Start-up preset')
-    net.nor2('GPRE', 'run', 'PD', 'pre')
+    net.nor2('GPRE', 'RUN', 'PD', 'pre')
     net.inv('IPRE', 'pre', 'preb')
-    for index in range(20):
-        add(mos(f'MPRE{index}', 'VBP', 'VBP', 'pres', 'VDD', PRAMP, RAMP_W, RAMP_L,
-                '12/8, the ratio of a half of the ramp source, twenty in parallel' if index == 0 else None, RAMP_NF))
+    add(mos('MPRE', 'VBP', 'VBP', 'pres', 'VDD', PRAMP, RAMP_W * 20, RAMP_L,
+            'twenty halves of the ramp source, 12/8 each', RAMP_NF * 20))
     add(mos('MPRS', 'pres', 'preb', 'VDD', 'VDD', P, 20, 0.15, nf=4))
     add(mos('MPSW', 'VBP', 'pre', 'prk', 'VSS', N, 4, 0.15))
     add(mos('MPSK', 'prk', 'IBR', 'VSS', 'VSS', N, 38, 2, '38 uA, ten times the locked ramp current at tt', nf=4))
     add(mos('MPDV', 'VBP', 'pdb', 'VDD', 'VDD', P, 0.84, 0.15, 'turns the ramp sources off in power-down'))
     add()
 
-    # The full-scale replica's drain ramps over two cycles, and its gate-drain overlap would move VBP with the
-    # cycle parity. About 50 pF on VBP holds that under 0.03 %, so alternate DPWM pulses differ by under 0.1 LSB.
-    add('* VBP decoupling to VDD')
-    for index in range(8):
-        add(mos(f'MHV{index}', 'VDD', 'VBP', 'VDD', 'VDD', PRAMP, 48, 8, 'about 3.3 pF each' if index == 0 else None, 8))
+    # The ramps' gate-drain overlap moves VBP each cycle, and the replica's with the cycle parity. About 50 pF of
+    # MIM to VDD holds that to a fraction of an LSB.
+    add('* VBP decoupling to VDD, 40 MIM plates of 25 x 25 um')
+    for index in range(40):
+        add(f'XCV{index} VBP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25')
     add()
 
     add('* Wire-load estimates: VBP 40 fF (four sources across the DPWM), logic nodes 2 fF')
     add('Cw_vbp VBP VSS 40f')
-    for node in ('fq', 'par', 'run', 'upb', 'dn', 'rf'):
+    for node in ('rf', 'rstF', 'z', 'zbd', 'upb', 'dn', 'ftdn'):
         add(f'Cw_{node} {node} VSS 2f')
     add()
     add('.ends iref')
@@ -421,7 +367,7 @@ def main():
         path.write_text('\n'.join(lines) + '\n')
         devices = sum(1 for line in lines if line.startswith('X') and 'fet_01v8' in line)
         units = sum(1 for line in lines if 'cap_mim_m3_1' in line)
-        print(f'gen_dpwm: wrote {path} with {devices} MOS and {units} unit capacitors')
+        print(f'gen_dpwm: wrote {path} with {devices} MOS and {units} MIM capacitors')
 
 
 if __name__ == '__main__':

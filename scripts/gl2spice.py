@@ -13,9 +13,10 @@ POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
 # Ports of the subcircuit, in the order the charger instantiates it
 PORTS = ["clk", "pd", *(f"nch[{bit}]" for bit in range(7)), "seg_req",
-         *(f"code[{bit}]" for bit in range(8)), "drv_en", "seg_en", "seg_hold", "done"]
+         *(f"select[{bit}]" for bit in range(8)), "drv_en", "seg_en", "seg_hold", "done",
+         "parity", "ramp_run", "ramp_slow"]
 NAMES = ["CLK", "PD", *(f"NCH{bit}" for bit in range(7)), "SEGREQ",
-         *(f"CODE{bit}" for bit in range(8)), "DRVEN", "SEGEN", "SEGHOLD", "DONE"]
+         *(f"SEL{bit}" for bit in range(8)), "DRVEN", "SEGEN", "SEGHOLD", "DONE", "PAR", "RUN", "SLOW"]
 
 
 def kit_pins(path):

@@ -28,17 +28,21 @@ xbn6 NCH6 VSS VSS VDD VDD nch_c6 sky130_fd_sc_hd__buf_1
 
 * controller
 xctrl VDD VSS clk_c pd_b nch_c0 nch_c1 nch_c2 nch_c3 nch_c4 nch_c5 nch_c6 req_c
-+ code_c0 code_c1 code_c2 code_c3 code_c4 code_c5 code_c6 code_c7 drven_c segen_c seghold_c done_c controller
++ sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel_c7 drven_c segen_c seghold_c done_c par_c run_c slow_c controller
 
 * controller to analog buffers
-xbc0 code_c0 VSS VSS VDD VDD code0 sky130_fd_sc_hd__buf_1
-xbc1 code_c1 VSS VSS VDD VDD code1 sky130_fd_sc_hd__buf_1
-xbc2 code_c2 VSS VSS VDD VDD code2 sky130_fd_sc_hd__buf_1
-xbc3 code_c3 VSS VSS VDD VDD code3 sky130_fd_sc_hd__buf_1
-xbc4 code_c4 VSS VSS VDD VDD code4 sky130_fd_sc_hd__buf_1
-xbc5 code_c5 VSS VSS VDD VDD code5 sky130_fd_sc_hd__buf_1
-xbc6 code_c6 VSS VSS VDD VDD code6 sky130_fd_sc_hd__buf_1
-xbc7 code_c7 VSS VSS VDD VDD code7 sky130_fd_sc_hd__buf_1
+* The DPWM's select lines keep the name code0 to code7, which the benches read.
+xbc0 sel_c0 VSS VSS VDD VDD code0 sky130_fd_sc_hd__buf_1
+xbc1 sel_c1 VSS VSS VDD VDD code1 sky130_fd_sc_hd__buf_1
+xbc2 sel_c2 VSS VSS VDD VDD code2 sky130_fd_sc_hd__buf_1
+xbc3 sel_c3 VSS VSS VDD VDD code3 sky130_fd_sc_hd__buf_1
+xbc4 sel_c4 VSS VSS VDD VDD code4 sky130_fd_sc_hd__buf_1
+xbc5 sel_c5 VSS VSS VDD VDD code5 sky130_fd_sc_hd__buf_1
+xbc6 sel_c6 VSS VSS VDD VDD code6 sky130_fd_sc_hd__buf_1
+xbc7 sel_c7 VSS VSS VDD VDD code7 sky130_fd_sc_hd__buf_1
+xbpar par_c VSS VSS VDD VDD par sky130_fd_sc_hd__buf_1
+xbrun run_c VSS VSS VDD VDD run sky130_fd_sc_hd__buf_1
+xbslow slow_c VSS VSS VDD VDD slow sky130_fd_sc_hd__buf_1
 * PD gates the driver enable directly, so the switches open before the controller has reset.
 * The clock monitor gates it too, so a stopped CLK opens both switches without PD.
 * The enable passes a latch that is open only while PWM is low, so an enable that arrives inside a pulse (a wake at a
@@ -62,8 +66,8 @@ xbias VDD VSS pd_a ib_sns ib_xc ib_dp ib_ir bias
 xclkmon VDD VSS clk_a pd_a clk_ok clkmon
 
 * pulse width modulator
-xiref VDD VSS pd_a clk_a VREF ib_ir vbp os zr iref
-xdpwm VDD VSS clk_a pd_a code0 code1 code2 code3 code4 code5 code6 code7 VREF vbp ib_dp pwm os zr dpwm
+xiref VDD VSS pd_a clk_a ckd VREF ib_ir vbp os zr par run slow iref
+xdpwm VDD VSS clk_a pd_a code0 code1 code2 code3 code4 code5 code6 code7 VREF vbp ib_dp pwm os zr ckd dpwm
 xbpwm pwm VSS VSS VDD VDD pwm_s sky130_fd_sc_hd__buf_4
 xbpwms pwm VSS VSS VDD VDD pwm_n sky130_fd_sc_hd__buf_1
 
@@ -77,10 +81,6 @@ xlatch VDD VSS seg_hold trip req seglatch
 
 * wire-load estimates: 200 um of metal 2 for the clock and PWM runs, 50 um for the rest
 cwclk clk_a VSS 30f
-* The drawn stage has lost its own estimates, so the SW and PVDD straps are carried here while the charger
-* simulates the stage's schematic.
-cwsw SW PVSS 0.5p
-cwpvdd PVDD PVSS 0.5p
 cwpwm pwm_s VSS 30f
 cwpwmn pwm_n VSS 8f
 cwen drv_en VSS 8f

@@ -8,8 +8,8 @@ module controller_reset_tb;
   logic       pd = 1'bx;
   logic [6:0] nch = 7'bx;
   logic       seg_req = 1'bx;
-  logic [7:0] code;
-  logic       drv_en, seg_en, seg_hold, done;
+  logic [7:0] select;
+  logic       drv_en, seg_en, seg_hold, done, parity, ramp_run, ramp_slow;
   int         unknown = 0;
   int         checks = 0;
 
@@ -17,8 +17,8 @@ module controller_reset_tb;
 
   // count every output bit that is not 0 or 1
   task automatic check(string when);
-    logic [11:0] outputs;
-    outputs = {code, drv_en, seg_en, seg_hold, done};
+    logic [14:0] outputs;
+    outputs = {select, drv_en, seg_en, seg_hold, done, parity, ramp_run, ramp_slow};
     checks++;
     if ($isunknown(outputs)) begin
       unknown += $countbits(outputs, 1'bx, 1'bz);
@@ -47,12 +47,12 @@ module controller_reset_tb;
       #500 clk = ~clk;
       check("after release");
     end
-    if (code == 8'd10) $fatal(1, "reset: the code never moved after release");
+    if (select == 8'd10) $fatal(1, "reset: the code never moved after release");
 
     // assert PD in the middle of the ramp
     pd = 1'b1;
     #1 check("right after PD rises in the ramp");
-    if (drv_en !== 1'b0 || code !== 8'd10) $fatal(1, "reset: PD did not reset the drivers and the code");
+    if (drv_en !== 1'b0 || select !== 8'd10 || ramp_run !== 1'b0) $fatal(1, "reset: PD did not reset the drivers, the code and the ramp sequence");
 
     $display("reset: %0d checks", checks);
     $display("unknown_outputs = %0d", unknown);

@@ -297,7 +297,8 @@ def test_ramp_widths_extrapolate_a_crossing_between_saved_points(tmp_path):
     table = {"time": time, "clk": clock(time, 1), "pwm": square(time, [5e-9], [width]), "ramp": ramp,
              **code_lines(time, [50])}
     by_code = measure.ramp_widths_by_code(read_table(write(tmp_path / "x.txt", table)), VDD, 1.145)
-    assert by_code[50][0] == pytest.approx(width - EDGE / 2, abs=0.3e-9)
+    # widths are read from the CLK edge, 4.5 ns before this ramp's release
+    assert by_code[50][0] == pytest.approx(width + 5e-9 - EDGE / 2, abs=0.3e-9)
 
 def run_main(capsys, arguments):
     """Figures that main() prints, by name, and its exit status."""
@@ -498,3 +499,22 @@ def test_main_tank_needs_its_level_and_its_column(tmp_path, capsys):
     path = write(tmp_path / "nocurrent.txt", {"time": time, "v(vout)": np.zeros_like(time)})
     status, _ = run_main(capsys, ["tank", str(path), "--vdd", str(VDD), "--offset", "-0.02"])
     assert status == 1
+
+
+def test_ramp_widths_ignore_a_saved_point_that_holds_the_reset(tmp_path):
+    # Points every 4 ns; the array is reset 1 ns after the trip, so the first point above VREF already reads low.
+    # The saved PWM edge rises between the points at 0 and 4 ns, so it crosses half supply at 2 ns.
+    time = np.arange(0, 2e-6, 4e-9)
+    widths = [100 * measure.LSB_S + 2.5e-9, 101 * measure.LSB_S + 2.5e-9]
+    starts = [0.0, 1e-6]
+    ramp = np.zeros_like(time)
+    for start, width in zip(starts, widths):
+        rising = (time >= start) & (time < start + width + 1e-9)
+        ramp[rising] = 1.145 * (time[rising] - start) / width
+        falling = (time >= start + width + 1e-9) & (time < start + width + 3e-9)
+        ramp[falling] = 0.3
+    table = {"time": time, "clk": clock(time, 2), "pwm": square(time, starts, [w + 3e-9 for w in widths]),
+             "ramp": ramp, **code_lines(time, [100, 101])}
+    by_code = measure.ramp_widths_by_code(read_table(write(tmp_path / "r.txt", table)), VDD, 1.145)
+    assert by_code[100][0] == pytest.approx(widths[0] - 2e-9, abs=0.05e-9)
+    assert by_code[101][0] - by_code[100][0] == pytest.approx(measure.LSB_S, abs=0.05e-9)

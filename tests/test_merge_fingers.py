@@ -1,0 +1,171 @@
+# Parallel finger merge
+
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts/merge_fingers.py"
+EXTRACTED = ROOT / "build/magic/stage.spice"
+SCHEMATIC = ROOT / "spice/stage.sp"
+
+spec = importlib.util.spec_from_file_location("merge_fingers", SCRIPT)
+merge_fingers = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(merge_fingers)
+
+PFET = "sky130_fd_pr__pfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+def netlist(*lines):
+    return "\n".join(["* cell, extracted by Magic", ".subckt cell A B Y VDD VSS", *lines, ".ends cell"]) + "\n"
+
+
+def devices(lines):
+    result = {}
+    for line in lines:
+        if line.startswith("X"):
+            words = line.split()
+            parameters = dict(word.split("=") for word in words[6:])
+            result[words[0]] = (words[1:5], words[5], {key: merge_fingers.number(value) for key, value in parameters.items()})
+    return result
+
+
+def run(tmp_path, text):
+    source = tmp_path / "cell.spice"
+    output = tmp_path / "out/cell_merged.spice"
+    if text is not None:
+        source.write_text(text)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(source), str(output)], capture_output=True, text=True)
+    return result, output
+
+
+# Merges that must happen
+
+def test_parallel_pair_merges():
+    lines, report, summary = merge_fingers.merge(netlist(
+        f"X1 Y A VDD VDD {PFET} ad=0.5 pd=3 as=0.7 ps=4 w=2 l=0.18",
+        f"X2 Y A VDD VDD {PFET} ad=0.5 pd=3 as=0.7 ps=4 w=2 l=0.18",
+        f"X3 Y A VSS VSS {NFET} ad=0.3 pd=2 as=0.3 ps=2 w=1 l=0.15"))
+    found = devices(lines)
+    print("merged:", found)
+    assert set(found) == {"X1", "X3"}
+    nets, model, parameters = found["X1"]
+    assert nets == ["Y", "A", "VDD", "VDD"] and model == PFET
+    assert parameters == pytest.approx({"ad": 1.0, "pd": 6, "as": 1.4, "ps": 8, "w": 4, "l": 0.18, "nf": 2})
+    assert summary["devices_in"] == 3 and summary["devices_out"] == 2
+    assert report[0][1] == 2
+
+
+def test_swapped_drain_and_source_merge_with_their_areas():
+    lines, _, _ = merge_fingers.merge(netlist(
+        f"X1 Y A VSS VSS {NFET} ad=1 pd=10 as=2 ps=20 w=1 l=0.15",
+        f"X2 VSS A Y VSS {NFET} ad=3 pd=30 as=10 ps=100 w=1 l=0.15"))
+    nets, _, parameters = devices(lines)["X1"]
+    print("swapped pair:", nets, parameters)
+    assert nets == ["Y", "A", "VSS", "VSS"]
+    assert parameters["ad"] == pytest.approx(11) and parameters["as"] == pytest.approx(5)
+    assert parameters["pd"] == pytest.approx(110) and parameters["ps"] == pytest.approx(50)
+    assert parameters["w"] == pytest.approx(2) and parameters["nf"] == 2
+
+
+def test_finger_counts_and_suffixes_add_up():
+    lines, _, _ = merge_fingers.merge(netlist(
+        f"X1 Y A VDD VDD {PFET} ad=1.5 pd=1k as=0.5 ps=2 w=10 l=0.18 nf=2",
+        f"X2 Y A VDD VDD {PFET} ad=500m pd=500 as=0.5 ps=2 w=5 l=180m",
+        "+ nf=1"))
+    parameters = devices(lines)["X1"][2]
+    print("with nf and suffixes:", parameters)
+    assert parameters["w"] == pytest.approx(15) and parameters["nf"] == 3
+    assert parameters["ad"] == pytest.approx(2) and parameters["pd"] == pytest.approx(1500)
+
+
+def test_capacitors_stay_and_no_multiplier_is_written():
+    lines, _, summary = merge_fingers.merge(netlist(
+        f"X1 Y A VDD VDD {PFET} w=2 l=0.18",
+        f"X2 Y A VDD VDD {PFET} w=2 l=0.18",
+        "C0 Y VSS 1.5f",
+        "C1 A Y 2.5e-16",
+        "C2 VDD VSS 1.1p"))
+    print("summary:", summary)
+    assert [line for line in lines if line.startswith("C")] == ["C0 Y VSS 1.5f", "C1 A Y 2.5e-16", "C2 VDD VSS 1.1p"]
+    assert summary["capacitors"] == 3
+    assert summary["capacitance"] == pytest.approx(1.10175e-12)
+    assert not any(word.lower().startswith("m=") for line in lines for word in line.split())
+
+
+# Devices that must stay apart
+
+@pytest.mark.parametrize("other", [
+    f"X2 Y A VDD VDD {PFET} w=2 l=0.15",
+    f"X2 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.18",
+    f"X2 Y B VDD VDD {PFET} w=2 l=0.18",
+    f"X2 B A VDD VDD {PFET} w=2 l=0.18",
+    f"X2 Y A VDD B {PFET} w=2 l=0.18",
+    f"X2 Y A VDD VDD {PFET} w=2 l=0.18 mult=2",
+], ids=["length", "model", "gate", "drain", "body", "other parameter"])
+def test_unlike_devices_stay_apart(other):
+    lines, report, summary = merge_fingers.merge(netlist(f"X1 Y A VDD VDD {PFET} w=2 l=0.18", other))
+    print("kept apart:", other)
+    assert summary["devices_out"] == 2 and not report
+    assert len(devices(lines)) == 2
+
+
+# Command line
+
+def test_command_line_writes_a_generated_netlist(tmp_path):
+    result, output = run(tmp_path, netlist(
+        f"X1 Y A VDD VDD {PFET} w=2 l=0.18",
+        f"X2 VDD A Y VDD {PFET} w=2 l=0.18",
+        "C0 Y VSS 1f"))
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert "merged 2 fingers into X1" in result.stdout
+    text = output.read_text().splitlines()
+    assert text[0].startswith("* Generated by scripts/merge_fingers.py")
+    assert ".subckt cell A B Y VDD VSS" in text and text[-1] == ".ends cell"
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "",
+    "\x00\x01garbage\n",
+    f"X1 Y A VDD VDD {PFET} w=2 l=0.18\n",
+    netlist(f"X1 Y A VDD VDD {PFET} w=2"),
+    netlist(f"X1 Y A VDD {PFET} w=2 l=0.18"),
+    netlist(f"X1 Y A VDD VDD {PFET} w=two l=0.18"),
+    netlist(f"X1 Y A VDD VDD {PFET} w=2 l=0.18 ad"),
+    netlist("X1 Y A"),
+    netlist("C0 Y VSS"),
+    netlist("Q1 Y A VSS npn"),
+    netlist(f"X1 Y A VDD VDD {PFET} w=2 l=0.18").replace(".ends cell\n", ""),
+    netlist("C0 Y VSS 1f"),
+], ids=["missing", "empty", "binary", "no subckt", "no length", "three nets", "bad number", "bare parameter",
+        "cut line", "capacitor without value", "bipolar", "no ends", "no transistors"])
+def test_bad_input_fails(tmp_path, text):
+    result, output = run(tmp_path, text)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "merge_fingers:" in result.stderr
+    assert not output.exists()
+
+
+# Stage extraction, once make has built it
+
+@pytest.mark.skipif(not EXTRACTED.exists(), reason="build/magic/stage.spice is built by make")
+def test_stage_extraction_merges_to_its_schematic_count():
+    text = EXTRACTED.read_text()
+    lines, _, summary = merge_fingers.merge(text, str(EXTRACTED))
+    print("stage:", summary)
+
+    # Expect one device for each schematic instance, and the dummies, whose drain and source are one net
+    schematic = sum(line.lower().startswith("x") for line in SCHEMATIC.read_text().splitlines())
+    dummies = sum(nets[0] == nets[2] for nets, _, _ in devices(lines).values())
+    assert summary["devices_out"] == schematic + dummies
+
+    # Expect every capacitor of the extraction
+    assert [line for line in lines if line.startswith("C")] == [line for line in text.splitlines()
+                                                                 if line.startswith("C")]

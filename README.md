@@ -34,7 +34,9 @@ Kit standard cells (sky130_fd_sc_hd) buffer every signal between the controller 
 
 ## Operation
 
-After PD falls, the bias, the ramp reference and the clock monitor start at once, while the controller synchronises the release in two flip-flops and waits four more cycles. The ramp reference presets its bias for two cycles and then locks its full-scale replica to the clock period. The controller then captures N_ch, enables the drivers and releases the segment latch, and the first pulse at code 10 follows at the next rising CLK edge, about 6 us after the release. Every register of the controller moves on the falling CLK edge, so the DPWM's code latch, which is open only while the capacitor array is in reset, always takes a code that has been stable for half a period.
+After PD falls, the bias, the ramp reference and the clock monitor start at once, while the controller synchronises the release in two flip-flops and waits four more cycles. The controller also sequences the ramp reference: its full-scale replica runs on alternate cycles (PAR), the preset holds VBP until RUN rises two falling edges after the synchroniser, and the charge pump drops to its low gain (SLOW) from the sixteenth. The controller then captures N_ch, enables the drivers and releases the segment latch, and the first pulse at code 10 follows at the next rising CLK edge, about 6 us after the release. Every register of the controller moves on the falling CLK edge except the DPWM's select register, which takes the code at the rising edge, while the DPWM's one-shot holds the array in reset.
+
+Each DPWM pulse starts where the one-shot ends and ends at the trip, which a hold node keeps until the next one-shot, so no upset of a storage node can start a pulse (`doc/dpwm.rst`).
 
 The code rises by exactly one after N_ch complete cycles. Once the input power sensed through the 1 um sense PMOS crosses the threshold of the comparator, which decides at each rising CLK edge, and the segment latch has been held for eight cycles after the first pulse, the latch sets and the big segment joins the small one from the next falling edge on, for the rest of the charge. DONE rises when the code reaches 246, the last code holds for 64 more cycles while the inductor current decays, and then both switches open until PD.
 
@@ -44,6 +46,8 @@ The code rises by exactly one after N_ch complete cycles. Once the input power s
 | LAST_CODE | 246 | Code at which DONE rises |
 | HOLD_CYCLES | 64 | Cycles the last code holds before both switches open |
 | SETTLE_CYCLES | 8 | Falling edges after the first pulse that the segment latch is held |
+| PRESET_CYCLES | 2 | Falling edges after the synchroniser before the ramp reference's preset lets go (RUN) |
+| FAST_CYCLES | 16 | Falling edges after the synchroniser before the ramp reference's pump drops to its low gain (SLOW) |
 
 ## Results
 
