@@ -70,7 +70,16 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items in signoff/pending:"
 	@sed 's/^/  /' signoff/pending
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@# The configurations run side by side, so that the stage's runs share the cores with the charger's instead of
+	@# waiting for its last long runs; each log is printed when all have ended.
+	@mkdir -p build/logs && rm -f build/logs/signoff_*.rc build/logs/signoff_*.log
+	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "signoff run $$config"; \
+	  cat build/logs/signoff_$$name.log; rc=$$(cat build/logs/signoff_$$name.rc 2>/dev/null || echo missing); \
+	  if [ "$$rc" != 0 ]; then echo "signoff run $$config ended with $$rc"; status=1; fi; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -20,14 +20,15 @@ cseg seg 0 10f
 
 .control
 * Only the vectors that the measurements read are kept: a whole-charger run that keeps every node needs about 4 GB.
-save v(vdd) i(vivdd) v(pvdd) i(vipvdd) v(seg)
-tran 2n 31u
-* VDD pin alone over ten whole cycles, once the big segment has joined
+save v(vdd) i(vivdd) v(pvdd) i(vipvdd)
+tran 2n 19u
+* VDD pin alone over ten whole cycles from the second rising edge after the reservoir clamp lets go (7 us). The VDD
+* pin feeds no switch or driver of the stage, so the figure does not wait for the big segment (18 us at tt), which
+* would cost the gate-level run another 12 us at about 87 s of CPU each.
 let control = v(vdd)*i(vivdd)
 let stage = v(pvdd)*i(vipvdd)
-meas tran p_w avg control from=20.5u to=30.5u
-meas tran pstage_w avg stage from=20.5u to=30.5u
-meas tran seg_on find v(seg) at=20.5u
+meas tran p_w avg control from=8.5u to=18.5u
+meas tran pstage_w avg stage from=8.5u to=18.5u
 let p_uw = 1e6*p_w
 echo "p_uw = $&p_uw"
 .endc

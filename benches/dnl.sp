@@ -194,7 +194,7 @@ set wr_vecnames
 save v(clk) v(pwm) v(xdpwm.ramp) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 echo "dnl: running 257.6 us, codes 10 to 246 from 20.5 us"
 run
-rusage totcputime
+rusage all
 wrdata pwm.txt v(clk) v(pwm) v(xdpwm.ramp) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 echo "dnl: wrote pwm.txt"
 

@@ -86,7 +86,7 @@ The plan was read against the specification before any circuit existed, in passe
      - A charge started with the reservoir still charged pulls 61 to 106 mA back through the low side at code 10.
      - Degrades, outside the specification
      - The case is simulated and its peak current recorded. A start code taken from the reservoir voltage is later work.
-     - Bench ``release_cut`` prints ``peak_reverse_a`` after its second release. State: the cut case's restart drew a reverse peak of 31 mA at tt and 39 mA at ss_cold through the low side.
+     - Not covered now. Bench ``release_cut`` printed ``peak_reverse_a`` after its second release (31 mA at tt and 39 mA at ss_cold through the low side, on the earlier DPWM), but it now runs on the START_CODE = 200 build and restarts at code 200, so no bench restarts at code 10 into a charged reservoir. Listed in ``signoff/pending``.
    * - S1
      - The crossover formula assumes the pulse's whole charge is on C_avg before C_s shares it. With phases that are plain CLK halves this fails above about code 128, and at ss with high MIM capacitance Pc reaches about 1.51 mW at code 230.
      - Blocks the crossover row at high codes
@@ -152,3 +152,44 @@ The first cut was read as a design review, with single runs at the corners where
      - At N_ch = 64 the small segment alone loses about 2 points against both segments.
      - Not yet addressed.
      - ``win64`` at every corner; no figure yet.
+
+Review of the repaired charger
+------------------------------
+
+The repaired charger was read as a design review, with shortened benches run where it looked weakest. Its blocking
+findings R10 to R15 are below, with the repair now in the design and where each stands. Figures marked CI come from
+the sign-off run named in the README, the others from the hand runs that ``doc/dpwm.rst`` names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run, and state
+   * - R10
+     - A DPWM trip latch flipped within one time step with nothing driving it, and the pulse logic turned the flip into a whole stray pulse (1 cycle in 24 of the DNL bench at the default charge tolerance, and once in win16 at ff_hot).
+     - No latch is left in the DPWM or its ramp reference. The trip is held on a capacitor that only the one-shot clears, the pulse is NOR(one-shot, hold), and the array is reset from the hold node, so an upset can end a pulse but never start one. Both blocks run at the default charge tolerance.
+     - Rows ``dnl_stray_pulses`` (every corner, five samples), ``rampcut_stray`` and ``hold128_pulses`` (now read in win16). Fault ``pulse_from_trip`` wires the pulse gate to the comparator instead of the hold node and is caught by ``rampcut_stray`` (16 stray pulses at tt by hand). State: see ``dnl_stray_pulses`` in the README.
+   * - R11
+     - The trip and the one-shot raced: the comparator output fell through a 1 uA pull-down in about as long as the one-shot lasted, and the clear left the one-shot in parallel with it.
+     - The one-shot clears the hold node, and the reset clears both comparator stages with switches. The hold node's pull-up is cut off during the one-shot, so a late trip is ignored and the next cycle still gets its pulse.
+     - Rows ``rampcut_missing`` and ``dnl_missing_codes``. State: see the README.
+   * - R12
+     - The ramp reference's parity, start-up chain and kick enable, and the DPWM's code latches and select lines, were logic drawn in transistors (210 of iref's 383 devices).
+     - The controller steps PAR, RUN and SLOW on the falling edge and the select register at the rising edge, inside the one-shot. DPWM and ramp reference hold 99 and 112 MOS devices. The synthesised controller carries them in the control-power and power-down benches.
+     - Rows ``control_power``, ``pd_current``, ``logic_reset`` (the reset test now counts PAR, RUN, SLOW and the select lines). State: see the README.
+   * - R13
+     - Every long row cost far more than CI could hold.
+     - Lean DPWM and ramp reference; MIM instead of MOS decoupling on VBP; crossover benches that hold only the stage, sensor, comparator, latch and bias; release_cut from the START_CODE = 200 build; the pulse count of codes 127 to 129 read in win16; KLU, the default charge tolerance and a 5 ns step in the whole-charger benches; no bench stopped short.
+     - CI wall time and the CPU-minutes of each bench in the README. State: every row runs at full length at every corner and sample, and every run ends except those of the crossover benches that crawl at the hot corners with the extracted stage (``sensor_hot_steps`` in ``signoff/pending``), which stop at their 8-minute limit; the cost is over its aim (``ci_time``).
+   * - R14
+     - The extracted stage's 612 fingers cost 8.5 times the schematic's time with the same figures.
+     - Parallel fingers merged into one device each (scripts/merge_fingers.py, never m=), signed off with ``extracted`` in ``signoff/stage.toml`` and given to the stage in ``signoff/divrise.toml``.
+     - ``signoff/stage.toml`` (LVS, extraction, ``stage16_eff``) and every charger bench, ``win16_eff`` on the extracted stage at every corner. Fault ``no_interlock`` now rebuilds the layout and its extraction (``make layout extracted``) before the overlap bench runs on it. State: see the README.
+   * - R15
+     - The charge bench ended inside the 64-cycle hold, so its switches-off rows read the hold.
+     - The charge bench runs to 314 us, five cycles after both switches open at the end of the hold.
+     - Rows ``charge_switches_off`` and ``charge_high_side_off``. State: see the README.
+

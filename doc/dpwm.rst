@@ -100,3 +100,31 @@ The sequencing is the controller's, stepped at the falling CLK edge, half a peri
   small error is never lost in the gates' dead zone.
 - Until RUN rises, twenty diode-connected halves of the ramp source and a 38 uA sink from the bias preset VBP near
   its lock. From VDD the replicas would never trip.
+
+Time step of the DNL bench
+--------------------------
+
+The DNL bench runs gear at the default charge tolerance with a 4 ns maximum step, and a bench source puts a
+breakpoint every nanosecond from 5 to 65 ns after each rising CLK edge, where the release and the kick are
+integrated. A width is read from the rising CLK edge to the ramp's crossing of VREF, extrapolated from a line through
+the ramp's saved points between 0.8 and 0.97 of VREF. The bench was checked against a reference at a 0.25 ns maximum
+step on a copy of benches/dnl.sp whose select lines hold code 119 through the settle and then step through codes
+120 to 135 and 240 to 246, one code a cycle (``.tran 0.1n 33.6u 0 0.25n`` against ``0 4n``, each run with
+``signoff sim CONFIG BENCH --corner CORNER --samples 0`` on this DPWM):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest width difference, codes 120 to 135 and 240 to 246 (LSB)
+     - Mean difference (LSB)
+   * - tt
+     - 0.048
+     - +0.021
+   * - ff_hot
+     - 0.068
+     - +0.040
+
+The same copy at a 10 ns maximum step read 0.155 LSB off at ff_hot, and at 4 ns without the breakpoint source
+0.35 LSB off at tt, so neither is used.
+

@@ -120,9 +120,9 @@ Crossover above 1.5 mW in two mismatch samples (open)
    Cause: the chopper covers the input pair only, not the sense FET, its replica chain or the bias sinks. The output offset is about 1 mV at SNS for one sigma (tt_mm, 30 sensors), against a three-sigma target of 0.7 mV.
    Fix: open. Listed in ``signoff/pending``.
 
-Stray DPWM pulse from a falling CLK edge (open)
-   Cause: not found. In win16 at ff_hot with the segment-following preset (signoff sim, a 21 us copy with the DPWM's nodes saved), the code-126 pulse tripped at 18.992 us, 8 ns before the falling CLK edge, and PWM rose again at 19.001 us and stayed high until the next one-shot at 19.5 us, so the inductor current rose to 13 mA and the window read 0.58 points of shift. It was the first whole cycle after the big segment joined at 18.0 us, while the bench's clamp moved the reservoir by 22 mV. VDD and VREF moved by under 1 mV there, and VBP by its usual 6 mV of ripple. The pulse is NOR(one-shot, trip) and only the one-shot is meant to clear the trip latch, so either something at the falling edge flipped the latch back or it had not latched 8 ns after the trip; the latch's nodes were not saved.
-   Fix: open. Listed in ``signoff/pending``.
+Stray DPWM pulse from a falling CLK edge
+   Cause: in win16 at ff_hot with the segment-following preset, the code-126 pulse tripped at 18.992 us and PWM rose again at 19.001 us, 8 ns after the trip, and stayed high until the next one-shot. The nodes were not saved, but the review of the repaired charger showed the same class in the DNL bench: the trip latch's node flipped within one 0.4 ns step with nothing driving it, and the pulse was NOR(one-shot, latch), so the flip opened a whole pulse.
+   Fix: the DPWM holds no latch. The trip is held on a capacitor that only the one-shot clears, and the pulse is NOR(one-shot, hold), so an upset can end a pulse but never start one.
 
 Big segment enabled during start-up
    Cause: from its discharged start the averager overshot to about 1.6 V for roughly 15 us after the first pulses, and the segment latch was released at wake.
@@ -160,17 +160,17 @@ Too few channel tracks in the stage layout
    Cause: a 0.6 um pitch and wide keep-outs left 29 tracks for 31 nets.
    Fix: 0.5 um pitch and a 0.6 um keep-out.
 
-Extracted stage slows the charger (open)
-   Cause: Magic extracts the stage's 612 fingers as devices, against 61 in the schematic. Probes of 12 us of the whole charger at tt took 677 s with the extracted stage and 357 s without the sensor; most of the sensor's share there was KLU's stall in power-down (next entry), not the sensor itself.
-   Fix: open. The charger benches simulate the stage's schematic for now.
+Extracted stage slowed the charger
+   Cause: Magic extracts the stage's 612 fingers as devices, against 61 in the schematic. Probes of 12 us of the whole charger at tt took 677 s with the extracted stage, and stage16 took 542 s at tt against 61 s on a merged copy.
+   Fix: scripts/merge_fingers.py merges parallel fingers with the same nets, model and length into one device of the summed width and fingers (never m=), and every bench simulates that netlist (63 devices, every capacitor of Magic's kept). The kit's models give each device five fixed 50 ohm body resistors that do not scale with nf, so the merged stage reads stage16 0.10 points lower at tt than Magic's netlist (96.07 against 96.17 %), as the schematic's single devices do.
 
 KLU stalls the whole charger in power-down
    Cause: with KLU, the whole charger took about 40 Newton iterations a time point in power-down and 11 from PD release to the driver enable, against 2 and 4 with the default sparse solver (10 us probes of hold128 at tt, ``rusage``). Cutting the sensor's SNS port from the stage, or a 1 Mohm from SNS to VDD, brought KLU under 3 in power-down, so the stall comes from the solver on the nodes that power-down parks at VDD, where every device has zero drain-source voltage. Once the stage switched, both solvers took the same 4.4 iterations a point and gave code-127 pulse widths within 0.04 ns.
-   Fix: the whole-charger benches run on the default solver. It saves about 48,000 iterations, some 170 s of CPU, in every run.
+   Fix: the whole-charger benches ran on the default solver until the DPWM lost its latches. On the lean DPWM KLU took 0.7 % more iterations than the default solver over a 20 us probe of win16 at tt that holds 1.2 us of power-down, and halved the factor and solve time, so the benches run on KLU again.
 
 Larger maximum step gave a runt high-side pulse
    Cause: at a 5 ns maximum step the whole charger drove the small high-side gate to 0 V for 0.6 ns at the driver enable, 4 ns after the code-127 pulse had ended; at 2 ns the gate stays above 1.79 V there (hold128 probe at tt, 10 us). The step would have cut the run's CPU by about 13 %. The same race is real at the ss corners at 2 ns (next entry).
-   Fix: the benches keep the 2 ns step.
+   Fix: the benches kept the 2 ns step until the driver enable passed a latch open only while PWM is low (next entry). With that latch and the lean DPWM, the whole-charger benches run at a 5 ns step: 121 us of win16 at tt gave the same pulse count at every code, widths within 0.26 ns rms and the window within 0.03 points of the 2 ns, 1 fC run.
 
 Runt high-side pulse at the driver enable
    Cause: the controller enables the drivers at a falling CLK edge, and with the code at 127 the pulse at ss_cold and ss_hot runs about 7 ns past that edge (507 ns from 12 ns after the rising edge), so the stage saw EN rise inside a pulse and switched a 14 ns runt: hold128 counted 17 pulses at code 127 (signoff sim at ss_cold and ss_hot, before the fix). A wake at code 10 never meets it; CLK coming back after a stop at a high code would.
@@ -185,14 +185,22 @@ Gate-level controller enables the drivers early (open)
    Fix: open. Listed in ``signoff/pending``.
 
 Default charge tolerance gave stray DPWM pulses
-   Cause: at ngspice's default charge tolerance (10 fC) instead of 1 fC, the DNL bench at tt without mismatch counted 21 stray pulses, where 1 fC gives none, and in the whole charger the code-129 pulses came out 1.0 ns shorter at tt and 2 to 3 ns shorter, alternating by 1 ns with the cycle parity, at ss_cold (hold128 at every corner, against the CI run of 60b04e7). The LSB unit's bottom plate holds about 15 fC, so a 10 fC tolerance no longer bounds its integration error. It would have cut the whole charger's CPU by a factor of 1.4 to 1.9 (16 and 18 us probes of hold128 at tt).
-   Fix: the 1 fC tolerance stays in every DPWM bench and whole-charger bench.
+   Cause: at ngspice's default charge tolerance (10 fC) instead of 1 fC, the DNL bench at tt without mismatch counted 21 stray pulses, and the code-129 pulses of the whole charger moved by 1 to 3 ns at ss_cold. The LSB unit's bottom plate holds about 15 fC, so a 10 fC tolerance no longer bounded the latches' integration error.
+   Fix: the DPWM without latches runs at the default tolerance. The DNL bench counts no stray pulse at any corner without mismatch, and the whole-charger benches run at the default tolerance too.
 
 Trapezoidal integration glitched the high-side gate
    Cause: with the trapezoidal method at the 2 ns step, the small high-side gate fell below half supply for a fraction of a nanosecond in the middle of a code-127 cycle at ff_hot, so hold128 counted a stray pulse (full-length hold128 at every corner; tt, ss_cold and ss_hot were clean). At a 4 ns step the same method gave such glitches at tt and ff_hot. Gear at 2 ns gives none at any corner.
    Fix: the whole-charger benches keep gear.
 
 Sign-off run time (open)
-   Cause: the first whole sign-off run took about 116 minutes on 8 cores, most of it in the N_ch = 64 window and the DNL runs. The repaired DPWM and ramp reference need the gear method, the 1 fC charge tolerance and the 2 ns step, and the whole charger now costs about 4,600 Newton iterations and 17 s of CPU per simulated microsecond once the stage switches, with about 1,000 accepted points a microsecond. In the CI run's win16 waveform at tt (60b04e7) each 1 us cycle holds 320 to 370 points in the 50 ns after the rising CLK edge, where the DPWM, its reference, the sensor's share and the stage switch in sequence, 135 to 180 in the 50 ns after the falling edge, and 25 in every other 50 ns, the floor of the 2 ns step, and the wake costs as much a microsecond as switching does, so power-down and the wake add about 100 s to every run.
-   Fix: open. Six attempts are recorded above: the default solver instead of KLU (kept); a 5 ns maximum step (a runt pulse, not kept); device bypass (pulse widths moved, not kept); the default charge tolerance (stray DPWM pulses, not kept); the trapezoidal method at 2 ns and at 4 ns (stray high-side glitches, not kept). The win16, hold128 and clock-stop benches run to the end; charge, win64, the crossover benches, dnl and release_cut stop at a 1-minute limit, and their rows stand in ``signoff/pending``.
+   Cause: the first whole sign-off run took about 116 minutes on 8 cores, most of it in the N_ch = 64 window and the DNL runs, and the repaired DPWM and its ramp reference then needed the gear method, the 1 fC charge tolerance and the 2 ns step, so that the whole charger cost about 17 s of CPU per simulated microsecond once the stage switched and about 100 s for power-down and the wake. Six attempts on the solver settings are recorded above: the default solver instead of KLU (kept then); a 5 ns maximum step (a runt pulse); device bypass (pulse widths moved); the default charge tolerance (stray DPWM pulses); the trapezoidal method at 2 ns and at 4 ns (stray high-side glitches). With the DPWM and ramp reference rebuilt without latches (99 and 112 devices), KLU, the default tolerance and a 5 ns step became usable and every bench runs at full length, but the whole sign-off still sums to about 600 CPU-minutes: dnl, win64 and win16 take about 400 of them. The gate-level control-power run alone took 45 minutes for 31 us at about 87 s of CPU per us (over its first 6 us KLU, and KLU with gear and a 5 ns step, were slower than the default solver, gear at a 5 ns step was 4 % faster, and the trapezoidal method at 5 ns 25 % faster, but that method gave high-side glitches in the whole-charger benches at 4 ns), and since signoff starts the runs in the order of the rows it started about 70 minutes into the run, so the run ended near CI's two hours.
+   Fix: open. The control-power bench reads its ten cycles from 8.5 us instead of after the big segment joins (the VDD pin feeds no part of the stage), which cuts its run to 19 us; the crossover benches stop runs that crawl at 8 minutes (next entry); the stage's configuration runs beside the charger's. The per-bench CPU-minutes of the CI run are in the README, and ``ci_time`` in ``signoff/pending`` holds the miss.
+
+Sensor crawls at the hot corners with the extracted stage (open)
+   Cause: in the crossover benches at ss_hot and ff_hot some runs (two and four of five samples in the crossover bench, the nominal runs of crossover80 at ss_hot and of crossover230 at ss_hot and ff_hot) had not ended after 15 minutes, where the others take 1.5 to 5. In a copy of ss_hot sample 1 ngspice took steps of 0.01 to 0.5 ns from the first falling PWM edge on, with the sensor's loop nodes (sa, sb, gcg, xa, xb, rep) moving by tens of uV at every step, and 2.6 us took over 90 s. The same deck with the stage's schematic ran in a minute, and with all of the extraction's coupling capacitors cut in 6 s; a 7 aF and a 1.5 aF coupling from SW to the high-side drivers' middle nodes each brought the crawl back alone, but dropping the 14 couplings under 10 aF from the merged netlist did not cure the other runs. A larger dominant-pole capacitor in the sensor (2 and 4 times), a 30 fF load on its cascode nodes, a 5 ns maximum step, the trapezoidal method and 0.1 to 1 fF of shunt capacitance on every node did not cure it either.
+   Fix: open. The crossover benches stop such runs at 8 minutes and their rows stay in ``signoff/pending`` with the figures of the runs that end.
+
+Driver-enable latch dropped inside one step (open)
+   Cause: in 121 us of win16 at tt with the 1 fC tolerance and the 2 ns step, the kit latch that holds the driver enable while PWM is high (xenl, a dlxtn_1) dropped its output at 11.997 us inside one 0.81 ns step, with PWM high and its input steady, and that pulse ended 3 ns early. The same run with KLU, the default tolerance and a 5 ns step did not show it. It is the same class as the DPWM's latch upset: a regenerative node of a few femtofarads.
+   Fix: open. The enable is to be held without a latch. Listed in ``signoff/pending``.
 

@@ -51,38 +51,53 @@ The code rises by exactly one after N_ch complete cycles. Once the input power s
 
 ## Results
 
-The DPWM and its ramp reference were redesigned after the first cut's review (reset-then-set pulse logic, a kicked zero-code replica and a full-scale replica loop, see `doc/dpwm.rst`), the stage is drawn, the sensor is cascoded and its comparator clocked, the clock monitor is added, and the driver enable waits for PWM low. The window benches clamp the reservoir on a tracking target that follows SEG through the segment decision, with each corner's tank resistance from the stage-alone calibration bench `tankcal`, run by hand (no row uses it, so `signoff run` leaves it out). All charger figures are on the stage's schematic, not its extraction; the stage16 row alone is on the extracted stage.
+Every charger bench simulates the drawn stage from its extraction, with the parallel fingers merged (`scripts/merge_fingers.py`), and every other block from its schematic. The DPWM and its ramp reference hold no latch (99 and 112 MOS devices, `doc/dpwm.rst`); the controller sequences the ramp reference and drives the DPWM's select lines. The window benches clamp the reservoir on a tracking target that follows SEG through the segment decision, with each corner's tank resistance from the stage-alone calibration bench `tankcal`, run by hand (no row uses it, so `signoff run` leaves it out).
 
-Rows marked CI come from the CI run of commit 5812d03 (`.ci/run` in a fresh clone with an empty HOME, 8 cores; the later commits change documents, the pending list and `make charge` only): it took 5213 s of wall time, and its 97 simulation runs took about 545 minutes summed, one ngspice thread each, from the start and end times of their run folders, because report.json gives each check's wall time only (4509 s for the charger's rows, 528 s for the stage's). For its first 15 minutes nine more hand runs shared the 8 cores. That is over the 30-minute aim, the 45-minute bound and the 240 CPU-minutes (`signoff/pending`, `ci_time`). Rows marked hand are runs of `signoff sim signoff/divrise.toml BENCH --corner CORNER`: the nominal DNL figures with `--samples 0` on 5812d03's DPWM, and the sample spreads and the crossover on acacf75, whose DPWM, ramp reference, sensor and stage are the ones here (the crossover before this DPWM). A range is the spread over five mismatch samples. The rows CI cannot finish stand in `signoff/pending` with these figures.
+Figures come from a whole `signoff run signoff/divrise.toml` by hand on this design (8 cores, the benches CI runs), the control power from `signoff sim signoff/divrise.toml ctrlpower --corner tt` on its 8.5 to 18.5 us window, and the stage-alone row from `signoff run signoff/stage.toml`. A range is the spread over five mismatch samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| N_ch = 16 window efficiency (%), CI | at least 85 | 92.99 | 92.59 | 91.99 | 90.66 |
-| Window figure shift, one step later (points), CI | at most 0.3 | 0.198 | 0.246 | 0.238 | 0.580 |
-| SEG when the N_ch = 16 window opens (V), CI | at least 0.9 | 1.80 | 1.62 | 1.62 | 1.98 |
-| Staircase settle over the N_ch = 16 window (%), CI | within 5 | +12.9 | +6.1 | +10.8 | -32.7 |
-| Codes 127 to 129 without exactly 16 pulses, CI | 0 | 0 | 0 | 0 | 0 |
-| Ramp cut for one cycle: edges without a pulse, stray pulses, CI | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Clock stop: time the stage stays enabled (us), CI | 1.5 to 6 | 3.27 | 4.42 | 4.14 | 2.51 |
-| Clock stop: reservoir charge lost in 20 us (nC), CI | at most 200 | 56.0 | 86.6 | 73.6 | 30.8 |
-| Clock stop: both switches off after 6 us, CI | gates off | met | met | met | met |
-| PD release to the first valid code-10 pulse (us), CI | at most 10 | 6.00 | 6.01 | 6.01 | 6.00 |
-| Power-down current, CLK running (uA), CI | at most 2 | | | | 0.23 |
-| Control power, VDD pin (uW), CI | at most 160 | 71.2 | | | |
-| Bias start-up (us), CI | at most 5 | 0.51 | 0.56 | 0.56 | 0.47 |
-| Both switches on together (ns), CI | 0 | 0 | 0 | 0 | 0 |
-| Stage alone, extracted, N_ch = 16 window (%), CI | at least 85 | 96.17 | 95.75 | 95.52 | 96.10 |
-| DPWM DNL, codes 10 to 246 (LSB), hand | at most 0.5 | 0.20 nominal; samples 0.16 to 0.46, one 1.11 | | | |
-| Duty error at codes 10, 128, 246, no mismatch (LSB), hand | within 2 | -1.24, -0.26, -0.92 | | | |
-| Code-246 width less 246 LSB, five samples (LSB), hand | within 2 | -7.7 to +3.0 | | | |
-| Code-246 margin to the next edge (ns), hand | | 37.3 nominal; samples 22 to 64 | | | |
-| Stray DPWM pulses, DNL bench, hand | 0 | 0 | | | |
-| Ramp reference loop, margin from a step (degrees), CI of 60b04e7 | at least 45 | 83 | no ratio | no ratio | |
-| Crossover input power, before this DPWM (mW), hand | 1.0 to 1.5 | 1.36 | 1.42 | 1.51, samples 1.48 to 1.60 | 1.16 |
-| Tank at code 128, small segment: R (ohm), level less code/256 (mV), hand | | 18.00, -0.4 | 20.82, +0.1 | 22.69, +0.2 | 16.81, +0.2 |
-| Tank at code 128, both segments: R (ohm), level less code/256 (mV), hand | | 8.49, +0.6 | 9.87, +1.2 | 9.93, +0.4 | 7.81, +0.4 |
+| N_ch = 16 window efficiency (%) | at least 85 | 92.60 | 91.30 | 91.23 | 93.28 |
+| N_ch = 16 window shift, one step later (points) | at most 0.3 | 0.016 | 0.848 | 0.018 | 0.055 |
+| SEG when the N_ch = 16 window opens (V) | at least 0.9 | 1.80 | 1.62 | 1.62 | 1.98 |
+| Staircase settle over the N_ch = 16 window (%) | within 5 | +5.8 | -14.0 | -2.5 | +60.7 |
+| Codes 127 to 129 without exactly 16 pulses (win16) | 0 | 0 | 0 | 0 | 0 |
+| N_ch = 64 window efficiency (%) | at least 70 | 76.59 | 43.75 | 70.87 | 77.44 |
+| N_ch = 64 window shift, one step later (points) | at most 0.3 | 1.30 | 32.8 | 2.46 | 0.86 |
+| Staircase settle over the N_ch = 64 window (%) | within 5 | -11.4 | -80.5 | -22.7 | -5.4 |
+| Highest SEG up to the N_ch = 64 window's end (V) | at most 0.9 | 0.00 | 1.64 | 0.00 | 0.00 |
+| Whole charge at N_ch = 1: reservoir at DONE, share of 246/256 VDD (%) | at least 80 | 81.06 | | | |
+| Whole charge: codes without exactly one pulse; DONE cycle less 236 | 0; 0 | 0; 0 | | | |
+| Whole charge: code steps whose width does not rise | 0 | 2 (codes 160 and 246) | | | |
+| Whole charge: low-side gate, high-side gate at the end (V) | at most 0.3; at least 1.5 | 0.00; 1.80 | | | |
+| Crossover input power at code 128, five samples (mW) | 1.0 to 1.5 | 1.256 to 1.299 | 1.320 to 1.390 | 1.432 to 1.475, two runs stopped | 1.106, four runs stopped |
+| Crossover input power at code 80 (mW) | 1.0 to 1.5 | 1.307 | time step too small | stopped | 1.090 |
+| Crossover input power at code 230 (mW) | 1.0 to 1.5 | 1.208 | no flip in the run | stopped | stopped |
+| DPWM DNL, codes 10 to 246, five samples (LSB) | at most 0.5 | 0.143 to 0.421 | 0.089 to 0.290 | 0.119 to 0.469 | 0.445 to 0.613 |
+| DNL bench: stray pulses; missing codes | 0; 0 | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
+| Duty error at code 10, five samples (LSB) | within 2 | -1.28 to +0.05 | -0.02 to +1.46 | -0.69 to +0.41 | -1.28 to -0.28 |
+| Duty error at code 128, five samples (LSB) | within 2 | -1.95 to +0.67 | -0.72 to +1.99 | -1.43 to +1.15 | -2.17 to -0.02 |
+| Duty error at code 246, five samples (LSB) | within 2 | -2.42 to +1.73 | -2.41 to +2.04 | -2.68 to +0.52 | -1.34 to +1.80 |
+| Code-246 margin to the next edge, five samples (ns) | at least 25 | 25.8 to 42.0 | 20.3 to 37.8 | 26.1 to 38.6 | 27.2 to 39.5 |
+| Ramp cut for one cycle: edges without a pulse; stray pulses | 0; 0 | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
+| Clock stop: time the stage stays enabled (us) | 1.5 to 6 | 3.27 | 4.42 | 4.14 | 2.51 |
+| Clock stop: reservoir charge lost in 20 us (nC) | at most 200 | 56.3 | 75.5 | 71.2 | 43.3 |
+| Clock stop: both switches off after 6 us | gates off | met | met | met | met |
+| PD release to the first valid code-10 pulse (us) | at most 10 | 6.00 | 9.01 | 6.01 | 8.00 |
+| Re-release after a PD cut at code 200 to the first settled pulse (us) | at most 10 | 8.00 | 12.01 | 12.01 | 12.00 |
+| Power-down current, CLK running, reservoir empty; full (uA) | at most 2 | | | | 0.36; 0.26 |
+| Control power, VDD pin (uW) | at most 160 | 68.9 | | | |
+| Bias start-up (us) | at most 5 | 0.51 | 0.56 | 0.56 | 0.47 |
+| Both switches on together (ns) | 0 | 0 | 0 | 0 | 0 |
+| Ramp reference loop, margin from a step (degrees) | at least 45 | 88 | no step above the noise | no step above the noise | |
+| Sensor loop at its three bias points (degrees) | at least 45 | 92, 65, 57 | 84, 67, 62 | 85, 69, 65 | no crossing, 64, 55 |
+| Stage alone, extracted, N_ch = 16 window (%) | at least 85 | 96.07 | 95.73 | 95.51 | 96.16 |
 
-The tank rows are the fit of `python3 -m divrise.measure tank` to hand runs of `tankcal` (R from SW to the calibration's clamp). With the segment-following preset the big segment is on when the N_ch = 16 window opens at every corner; the settle rows still miss, because the DPWM's level in the first 10 us after the first pulse is not yet the settled one the preset takes, and at ff_hot a stray DPWM pulse from a falling CLK edge follows the segment flip (Design failures, `doc/failures.rst`). The whole charge at tt did not finish in 110 minutes by hand beside seven to nine other runs, and the model, the logic bench and the flow are not built yet.
+Rows that miss stand in `signoff/pending` with these figures and their causes where found; the crossover runs marked stopped crawl at the hot corners with the extracted stage and end at the bench's 8-minute limit (Design failures, `doc/failures.rst`). The model, the logic bench and the OpenROAD flow are not built yet.
+
+### Simulation cost
+
+The whole sign-off sums to about 600 CPU-minutes, one ngspice thread a run, against the 240 aimed at, and takes about 90 minutes on 8 cores against the 45-minute bound (`ci_time` in `signoff/pending`). From the run folders' start and end times in the hand run above: dnl 172 (20 runs), win64 151 (4), win16 79 (4), charge 44 (1), crossover 39 (14 runs that end) and 8 for each run stopped at the hot corners, release_cut 15, release 12, stability 11, pdcurrent 11, clkstop 10, crossover80 and crossover230 8, and under 2 each for rampcut, overlap and startup; the control-power run takes 30 minutes alone. The DPWM and its ramp reference hold 99 and 112 MOS devices, and the DNL bench costs about 2 s of CPU per simulated us at tt (8.6 to 8.9 minutes for 257.6 us), against the 1 s aimed at.
 
 ## Set-up
 
@@ -93,7 +108,7 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` builds the co-simulated controller (one build for each start code the benches use), the synthesised controller as kit-cell SPICE, the gm/ID and delay tables and the stage's layout (`build/layout/stage.gds`) under `build/`. `make charge` runs a whole charge at the typical corner (it did not finish in 110 minutes by hand beside seven to nine other runs), and `make test` runs the unit tests and `signoff run` on every configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items of `signoff/pending`, which `make test` prints first.
+`make` builds the co-simulated controller (one build for each start code the benches use), the synthesised controller as kit-cell SPICE, the gm/ID and delay tables, the stage's layout (`build/layout/stage.gds`) and its extraction with the parallel fingers merged (`build/stage_merged.spice`) under `build/`. `make charge` runs a whole charge at the typical corner, and `make test` runs the unit tests and `signoff run` on every configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items of `signoff/pending`, which `make test` prints first.
 
 ## Repository
 
@@ -101,9 +116,9 @@ make
 |---|---|
 | `spice/` | One subcircuit per block, and the `charger` top level |
 | `rtl/` | Controller and its d_cosim wrapper |
-| `benches/` | ngspice testbenches, one per row of the specification and of the project's own, the shared board, tracking preset and solver options, and the stage-alone tank calibration (`tankcal`) whose figures the tracking preset takes |
+| `benches/` | ngspice testbenches, one per row of the specification and of the project's own, the shared board, tracking preset, ramp reference sequence and solver options, and the stage-alone tank calibration (`tankcal`) whose figures the tracking preset takes |
 | `divrise/` | Measurement code (efficiency, DNL, crossover, release, pulses per code) |
-| `scripts/` | Tables, synthesis and netlist generators, and the configuration of `make charge` (the sign-off's, with the charge bench at 180 minutes) |
+| `scripts/` | Tables, synthesis and netlist generators, and the merge of the extracted stage's parallel fingers |
 | `layout/` | The stage's layout script and its picture script |
 | `signoff/` | Sign-off configurations, the locked limits and the list of open items |
 | `doc/` | Design review table and the record of design failures |
