@@ -151,7 +151,7 @@ The first cut was read as a design review, with single runs at the corners where
    * - R9
      - At N_ch = 64 the small segment alone loses about 2 points against both segments.
      - Not yet addressed.
-     - ``win64`` at every corner; no figure yet.
+     - ``win64`` at every corner (CI run of 8c02cfa): 76.6, 43.8, 70.9 and 77.4 % at tt, ss_cold, ss_hot and ff_hot with the big segment off, except at ss_cold, where it joined at 18 us; the row is met at three corners and the big segment's loss at N_ch = 64 is not yet addressed.
 
 Review of the repaired charger
 ------------------------------

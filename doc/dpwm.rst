@@ -25,7 +25,9 @@ DPWM (spice/dpwm.sp)
 The DPWM turns the 8-bit code into a pulse of code/256 of the clock period. A ramp source charges the binary array
 of cap_mim_m3_1 units, selected by the controller, and a comparator at VREF ends the pulse. Both spice/dpwm.sp and
 spice/iref.sp are written by scripts/gen_dpwm.py. The two blocks hold 99 and 112 MOS devices (the earlier design
-held 223 and 383), and no bistable circuit.
+held 223 and 383), and no bistable circuit. In the DNL bench at tt the two cost 520 to 673 s of ngspice analysis
+time for 257.6 us over the five samples of the CI run of 8c02cfa, 2.0 to 2.6 s of CPU per simulated us beside
+seven other runs (``rusage all`` at the end of the run), against the 1 s aimed at.
 
 Pulse logic
    A one-shot of about 5 ns at each rising CLK edge (OS) clears the tripped state, holds the pulse low and resets

@@ -194,13 +194,17 @@ Trapezoidal integration glitched the high-side gate
 
 Sign-off run time (open)
    Cause: the first whole sign-off run took about 116 minutes on 8 cores, most of it in the N_ch = 64 window and the DNL runs, and the repaired DPWM and its ramp reference then needed the gear method, the 1 fC charge tolerance and the 2 ns step, so that the whole charger cost about 17 s of CPU per simulated microsecond once the stage switched and about 100 s for power-down and the wake. Six attempts on the solver settings are recorded above: the default solver instead of KLU (kept then); a 5 ns maximum step (a runt pulse); device bypass (pulse widths moved); the default charge tolerance (stray DPWM pulses); the trapezoidal method at 2 ns and at 4 ns (stray high-side glitches). With the DPWM and ramp reference rebuilt without latches (99 and 112 devices), KLU, the default tolerance and a 5 ns step became usable and every bench runs at full length, but the whole sign-off still sums to about 600 CPU-minutes: dnl, win64 and win16 take about 400 of them. The gate-level control-power run alone took 45 minutes for 31 us at about 87 s of CPU per us (over its first 6 us KLU, and KLU with gear and a 5 ns step, were slower than the default solver, gear at a 5 ns step was 4 % faster, and the trapezoidal method at 5 ns 25 % faster, but that method gave high-side glitches in the whole-charger benches at 4 ns), and since signoff starts the runs in the order of the rows it started about 70 minutes into the run, so the run ended near CI's two hours.
-   Fix: open. The control-power bench reads its ten cycles from 8.5 us instead of after the big segment joins (the VDD pin feeds no part of the stage), which cuts its run to 19 us; the crossover benches stop runs that crawl at 8 minutes (next entry); the stage's configuration runs beside the charger's. The per-bench CPU-minutes of the CI run are in the README, and ``ci_time`` in ``signoff/pending`` holds the miss.
+   Fix: open. The control-power bench reads its cycles from 8.5 us instead of after the big segment joins (the VDD pin feeds no part of the stage), and the stage's configuration runs beside the charger's. With ten cycles (a 19 us run) and the crossover benches stopping crawling runs at 8 minutes (next entry), the CI run of 8c02cfa took 6505 s and about 680 CPU-minutes, and the control-power run, started about 67 minutes in, ended it 40 minutes later; the crossover limit is now 6 minutes. A five-cycle control-power window (a 14 us run) was tried by hand but its run took over 33 minutes alone, longer than the 19 us run's 30, so it was not kept. The per-bench CPU-minutes of that run are in the README, and ``ci_time`` in ``signoff/pending`` holds the miss.
 
 Sensor crawls at the hot corners with the extracted stage (open)
    Cause: in the crossover benches at ss_hot and ff_hot some runs (two and four of five samples in the crossover bench, the nominal runs of crossover80 at ss_hot and of crossover230 at ss_hot and ff_hot) had not ended after 15 minutes, where the others take 1.5 to 5. In a copy of ss_hot sample 1 ngspice took steps of 0.01 to 0.5 ns from the first falling PWM edge on, with the sensor's loop nodes (sa, sb, gcg, xa, xb, rep) moving by tens of uV at every step, and 2.6 us took over 90 s. The same deck with the stage's schematic ran in a minute, and with all of the extraction's coupling capacitors cut in 6 s; a 7 aF and a 1.5 aF coupling from SW to the high-side drivers' middle nodes each brought the crawl back alone, but dropping the 14 couplings under 10 aF from the merged netlist did not cure the other runs. A larger dominant-pole capacitor in the sensor (2 and 4 times), a 30 fF load on its cascode nodes, a 5 ns maximum step, the trapezoidal method and 0.1 to 1 fF of shunt capacitance on every node did not cure it either.
-   Fix: open. The crossover benches stop such runs at 8 minutes and their rows stay in ``signoff/pending`` with the figures of the runs that end.
+   Fix: open. The crossover benches stop such runs at 6 minutes (8 in the CI run of 8c02cfa) and their rows stay in ``signoff/pending`` with the figures of the runs that end.
 
 Driver-enable latch dropped inside one step (open)
    Cause: in 121 us of win16 at tt with the 1 fC tolerance and the 2 ns step, the kit latch that holds the driver enable while PWM is high (xenl, a dlxtn_1) dropped its output at 11.997 us inside one 0.81 ns step, with PWM high and its input steady, and that pulse ended 3 ns early. The same run with KLU, the default tolerance and a 5 ns step did not show it. It is the same class as the DPWM's latch upset: a regenerative node of a few femtofarads.
    Fix: open. The enable is to be held without a latch. Listed in ``signoff/pending``.
+
+Stage enable fell for one cycle in the whole charge (open)
+   Cause: not found. In the whole charge at tt (``charge``, N_ch = 1) the stage's enable fell at the falling CLK edge at 158.001 us and rose again 132 ns later, so the code-160 pulse ended at 491 ns instead of about 625 ns and the width fell for one code (``charge_width_falls``). The enable is the AND of the controller's driver enable, the clock monitor's clock-present output and the enable latch, and the run saved none of them; the controller's RTL lowers its enable only at the end of the hold and in power-down.
+   Fix: open. The next run of the charge bench is to save the three inputs. Listed in ``signoff/pending``.
 

@@ -53,7 +53,7 @@ The code rises by exactly one after N_ch complete cycles. Once the input power s
 
 Every charger bench simulates the drawn stage from its extraction, with the parallel fingers merged (`scripts/merge_fingers.py`), and every other block from its schematic. The DPWM and its ramp reference hold no latch (99 and 112 MOS devices, `doc/dpwm.rst`); the controller sequences the ramp reference and drives the DPWM's select lines. The window benches clamp the reservoir on a tracking target that follows SEG through the segment decision, with each corner's tank resistance from the stage-alone calibration bench `tankcal`, run by hand (no row uses it, so `signoff run` leaves it out).
 
-Figures come from a whole `signoff run signoff/divrise.toml` by hand on this design (8 cores, the benches CI runs), the control power from `signoff sim signoff/divrise.toml ctrlpower --corner tt` on its 8.5 to 18.5 us window, and the stage-alone row from `signoff run signoff/stage.toml`. A range is the spread over five mismatch samples.
+Figures come from the CI run of commit 8c02cfa (`.ci/run` in a fresh clone with an empty HOME, 8 cores), which took 6505 s and ended SIGNOFF OPEN for the charger and SIGNOFF PASS for the stage. The later commits cut the crossover benches' limit to 6 minutes and change the pending list and the documents only. A range is the spread over five mismatch samples. The DNL bench's project rows (duty errors, code-246 margin) are judged over tt's samples; the other corners' figures are printed for reference.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -86,18 +86,37 @@ Figures come from a whole `signoff run signoff/divrise.toml` by hand on this des
 | PD release to the first valid code-10 pulse (us) | at most 10 | 6.00 | 9.01 | 6.01 | 8.00 |
 | Re-release after a PD cut at code 200 to the first settled pulse (us) | at most 10 | 8.00 | 12.01 | 12.01 | 12.00 |
 | Power-down current, CLK running, reservoir empty; full (uA) | at most 2 | | | | 0.36; 0.26 |
-| Control power, VDD pin (uW) | at most 160 | 68.9 | | | |
+| Control power, VDD pin, ten cycles from 8.5 us (uW) | at most 160 | 68.9 | | | |
 | Bias start-up (us) | at most 5 | 0.51 | 0.56 | 0.56 | 0.47 |
 | Both switches on together (ns) | 0 | 0 | 0 | 0 | 0 |
-| Ramp reference loop, margin from a step (degrees) | at least 45 | 88 | no step above the noise | no step above the noise | |
+| Ramp reference loop, margin from a step (degrees) | at least 45 | 88 | no step above the noise | no step above the noise | not read (no sensor crossing) |
 | Sensor loop at its three bias points (degrees) | at least 45 | 92, 65, 57 | 84, 67, 62 | 85, 69, 65 | no crossing, 64, 55 |
 | Stage alone, extracted, N_ch = 16 window (%) | at least 85 | 96.07 | 95.73 | 95.51 | 96.16 |
 
-Rows that miss stand in `signoff/pending` with these figures and their causes where found; the crossover runs marked stopped crawl at the hot corners with the extracted stage and end at the bench's 8-minute limit (Design failures, `doc/failures.rst`). The model, the logic bench and the OpenROAD flow are not built yet.
+Rows that miss stand in `signoff/pending` with these figures and their causes where found; the crossover runs marked stopped crawl at the hot corners with the extracted stage and ended at the bench's limit, 8 minutes in that run and 6 now (Design failures, `doc/failures.rst`). The model, the logic bench and the OpenROAD flow are not built yet.
 
 ### Simulation cost
 
-The whole sign-off sums to about 600 CPU-minutes, one ngspice thread a run, against the 240 aimed at, and takes about 90 minutes on 8 cores against the 45-minute bound (`ci_time` in `signoff/pending`). From the run folders' start and end times in the hand run above: dnl 172 (20 runs), win64 151 (4), win16 79 (4), charge 44 (1), crossover 39 (14 runs that end) and 8 for each run stopped at the hot corners, release_cut 15, release 12, stability 11, pdcurrent 11, clkstop 10, crossover80 and crossover230 8, and under 2 each for rampcut, overlap and startup; the control-power run takes 30 minutes alone. The DPWM and its ramp reference hold 99 and 112 MOS devices, and the DNL bench costs about 2 s of CPU per simulated us at tt (8.6 to 8.9 minutes for 257.6 us), against the 1 s aimed at.
+The CI run of 8c02cfa took 6505 s on 8 cores, against the 30-minute aim and the 45-minute bound, and its simulation runs summed to about 680 CPU-minutes, one ngspice thread each, against the 240 that would let a 2-core machine land (`ci_time` in `signoff/pending`). The charger's configuration took 6330 s for its rows and 43 s for its two planted faults, and the stage's, run beside it, 96 s for its rows. The minutes below are from the start and end times of the run folders, since report.json gives each check's wall time only; a stopped run counts its limit.
+
+| Bench | Runs | CPU-minutes | Longest run (minutes) |
+|---|---|---|---|
+| dnl | 20 | 207 | 11.3 |
+| win64 | 4 | 124 | 32.6 |
+| win16 | 4 | 58 | 15.2 |
+| charge | 1 | 51 | 50.8 |
+| ctrlpower (ten cycles) | 1 | 40 | 40.4 |
+| crossover | 20 | 35 + 48 for six stopped runs | 4.5 |
+| release_cut | 4 | 18 | 4.8 |
+| release | 4 | 16 | 4.2 |
+| stability | 4 | 14 | 3.7 |
+| clkstop | 4 | 14 | 3.8 |
+| pdcurrent | 1 | 14 | 13.7 |
+| crossover80, crossover230 | 8 | 10 + 24 for three stopped runs | 2.8 |
+| stage16 (stage configuration) | 4 | 6 | 1.6 |
+| rampcut, overlap, startup | 12 | 3 | 0.5 |
+
+The DPWM and its ramp reference hold 99 and 112 MOS devices. In the DNL bench at tt they cost 520 to 673 s of analysis time for 257.6 us (ngspice's `rusage` in the five samples' logs, beside seven other runs), 2.0 to 2.6 s of CPU per simulated us against the 1 s aimed at, over about 167,000 accepted time points and 4 Newton iterations a point. The signoff runs start in the order of the specification's rows, so the gate-level control-power run started about 67 minutes in and ended the run 40 minutes later; the crossover benches' 6-minute limit takes about 18 CPU-minutes off before it.
 
 ## Set-up
 
