@@ -3,11 +3,11 @@
 PYTHON ?= python3
 PDK_ROOT ?= $(error PDK_ROOT must name the folder that holds sky130A)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-START_CODES := 126 127 200
+START_CODES := 126 127 128 200
 RTL := rtl/controller.sv rtl/controller_cosim.sv
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all rtl gatelevel tables layout charge test clean
+.PHONY: all rtl gatelevel tables layout charge flow sweep datasheet test clean
 .SECONDARY:
 
 all: rtl gatelevel tables layout
@@ -60,6 +60,24 @@ build/magic/stage.spice: build/layout/stage.gds spice/stage.sp signoff/stage.tom
 
 build/stage_merged.spice: build/magic/stage.spice scripts/merge_fingers.py
 	$(PYTHON) scripts/merge_fingers.py $< $@
+
+# controller placed and routed by the OpenROAD flow, with its slack and violations (signoff runs it too)
+flow:
+	flow/run.sh build/flow
+
+# model efficiency against input power, every corner and N_ch
+sweep: extracted
+	$(PYTHON) scripts/sweep.py --config signoff/divrise.toml --out build/sweep
+
+# datasheet tables and plots from a sign-off run folder and the model sweep
+RUN ?= build/signoff
+SWEEP ?= build/sweep/efficiency.csv
+
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "Error: give RUN_NAME, e.g. RUN_NAME='CI run of 8c02cfa'"; exit 1; }
+	@test -n "$(SWEEP_NAME)" || { echo "Error: give SWEEP_NAME, the run that wrote $(SWEEP)"; exit 1; }
+	$(PYTHON) scripts/datasheet.py --signoff $(RUN) --run "$(RUN_NAME)" --sweep $(SWEEP) --sweep-run "$(SWEEP_NAME)"
+	$(PYTHON) scripts/plots.py --signoff $(RUN)/divrise --sweep $(SWEEP)
 
 # main job: a whole charge at the typical corner
 charge: all

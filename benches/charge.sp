@@ -30,12 +30,13 @@ cseg seg 0 10f
 * The drivers enable at 7.0 us, DONE follows 236 cycles later, near 244.5 us, and both switches open 64 cycles
 * after that, near 308.5 us; 314 us leaves five cycles after it.
 * Only the vectors that the measurements read are kept: a whole-charger run that keeps every node needs about 4 GB.
-save v(pvdd) i(vipvdd) v(vdd) i(vivdd) v(clk) v(xdut.xstage.gate_p_small) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(xdut.drv_en) v(done) v(vc) i(vil) v(xdut.xstage.gate_n_small)
+* The stage enable's three inputs and the DPWM output are kept too, to tell which one cut a pulse.
+save v(pvdd) i(vipvdd) v(vdd) i(vivdd) v(clk) v(xdut.xstage.gate_p_small) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(xdut.drv_en) v(done) v(vc) i(vil) v(xdut.xstage.gate_n_small) v(xdut.en_req) v(xdut.en_held) v(xdut.clk_ok) v(xdut.drven_c) v(xdut.pwm)
 tran 2n 314u 0 5n
 let ein = integ(v(pvdd)*i(vipvdd) + v(vdd)*i(vivdd))
 set wr_singlescale
 set wr_vecnames
-wrdata charge.txt v(clk) v(xdut.xstage.gate_p_small) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(xdut.drv_en) v(done) v(vc) i(vil) ein
+wrdata charge.txt v(clk) v(xdut.xstage.gate_p_small) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(xdut.drv_en) v(done) v(vc) i(vil) ein v(xdut.en_req) v(xdut.en_held) v(xdut.clk_ok) v(xdut.drven_c) v(xdut.pwm)
 
 * both switches must be off once DONE has held its code
 meas tran vc_end find v(vc) at=313.5u

@@ -6,7 +6,7 @@
 * current is not in the figure. The control power row of the results reads 71.2 uW for the whole VDD pin at tt (CI
 * run of 5812d03), and the held blocks draw 23 uW of it at this code (vdd_power_uw), so pin_mw reads about 48 uW
 * low against the whole charger.
-.param vdd=1.8 vref=1.145 code=128
+.param vdd=1.8 vref=1.145 code=128 pin_end=1.8m
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/stage.sp
 .include ../spice/sensor.sp

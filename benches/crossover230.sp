@@ -6,7 +6,10 @@
 * current is not in the figure. The control power row of the results reads 71.2 uW for the whole VDD pin at tt (CI
 * run of 5812d03), and the held blocks draw 17 uW of it at this code (vdd_power_uw), so pin_mw reads about 54 uW
 * low against the whole charger.
-.param vdd=1.8 vref=1.145 code=230
+* At code 230 the tank is nearer 24 ohm than code 128's 18, so the input power rises about a fifth slower than the
+* load's ramp. A ramp to 1.8 mW reached only 1.28 mW over its last 10 us at ss_hot, short of the crossover, so this
+* code ramps the load to 2.3 mW.
+.param vdd=1.8 vref=1.145 code=230 pin_end=2.3m
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/stage.sp
 .include ../spice/sensor.sp

@@ -16,12 +16,11 @@
 .param tpd=0.2u tedge=1.5u tpulse=5n tfirst={tedge+tpulse} tenable={tedge-50n}
 .param settle_cycles=8 thold={tedge+settle_cycles*1u-0.5u}
 
-* Input power ramp, 0.5 mW to 1.8 mW from the first pulse
+* Input power ramp from 0.5 mW at the first pulse to the deck's pin_end
 * A load that ramps the reservoir down makes the inductor current lag it by R C (about 90 us), so the load carries
 * that lag on top, and the clamp starts the tank on the ramp, not behind it. The measure's 10 us window then reads
-* what the averager reads at the flip. The tank figures are those of code 128. At code 230 the tank is nearer
-* 24 ohm at tt, so the input power there rises about a fifth slower and reaches only about 1.6 mW by the end.
-.param pin_start=0.5m pin_end=1.8m tramp=36u
+* what the averager reads at the flip. The tank figures are those of code 128.
+.param pin_start=0.5m tramp=36u
 .param duty={code/256}
 .param il_start={pin_start/(duty*vdd)} il_end={pin_end/(duty*vdd)} slope={(il_end-il_start)/tramp}
 .param ripple={vdd*duty*(1-duty)/(100u*1meg)}
@@ -88,8 +87,12 @@ sclamp target vout clamp 0 clamp_switch
 ipreset 0 sw pwl(0 {ienable} {tenable+20n} {ienable} {tenable+22n} 0)
 bload vout 0 i={il_start}+v(rtank)*{5u*slope}+{slope}*min(max(time-{tfirst},0),{tramp})
 
-* integration and solver options of the whole-charger benches
-.include solver.sp
+* Integration and solver
+* Gear as in the whole-charger benches, but the Sparse solver in place of KLU. With KLU, Newton ran into its
+* iteration limit on every step over about 0.5 ns once the sensor's loop was parked at the hot corners, so some runs
+* crawled, and one stopped in power-down at ss_cold. Sparse, at the same tolerances, takes a few iterations a step
+* there. Where both end, the figures agree to 0.0005 mW, but for one ss_cold sample that flips a cycle earlier.
+.options sparse method=gear
 
 .control
 save v(req) v(pvdd) i(vipvdd) v(vdd) i(vivdd) i(vil)

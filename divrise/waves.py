@@ -97,3 +97,28 @@ def codes_at(table, when, level, bits=8, prefix="code"):
         levels = sample(time, column(table, f"{prefix}{bit}"), when)
         total += (levels > level).astype(int) << bit
     return total
+
+
+def parse_figures(text):
+    """{name: value} of every 'name = number' line, ngspice's measure lines with their trailing from= and to= too; a
+    line of that form whose value is not a number fails."""
+    figures = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 3 or words[1] != "=" or not words[0].replace("_", "").isalnum():
+            continue
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise WaveError(f"unread figure line: {line.strip()}") from None
+        if not np.isfinite(value):
+            raise WaveError(f"figure {words[0]} is not finite")
+        figures[words[0]] = value
+    return figures
+
+
+def require(figures, names, source):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise WaveError(f"{source} gives no {', '.join(missing)}")
+    return [figures[name] for name in names]

@@ -178,12 +178,12 @@ the sign-off run named in the README, the others from the hand runs that ``doc/d
      - Rows ``rampcut_missing`` and ``dnl_missing_codes``. State: see the README.
    * - R12
      - The ramp reference's parity, start-up chain and kick enable, and the DPWM's code latches and select lines, were logic drawn in transistors (210 of iref's 383 devices).
-     - The controller steps PAR, RUN and SLOW on the falling edge and the select register at the rising edge, inside the one-shot. DPWM and ramp reference hold 99 and 112 MOS devices. The synthesised controller carries them in the control-power and power-down benches.
-     - Rows ``control_power``, ``pd_current``, ``logic_reset`` (the reset test now counts PAR, RUN, SLOW and the select lines). State: see the README.
+     - The controller steps PAR, RUN and SLOW on the falling edge and the select register at the rising edge, inside the one-shot. DPWM and ramp reference hold 99 and 112 MOS devices. The synthesised controller carries them in the control-power and power-down benches; the control-power bench runs it alone, beside the charger with the co-simulated controller, and compares its output edges with the RTL's.
+     - Rows ``control_power``, ``gatelevel_edges``, ``pd_current``, ``logic_reset`` (the reset test now counts PAR, RUN, SLOW and the select lines), ``logic_bench`` and the flow's ``flow_violations`` and ``flow_slack``. State: see the README.
    * - R13
      - Every long row cost far more than CI could hold.
-     - Lean DPWM and ramp reference; MIM instead of MOS decoupling on VBP; crossover benches that hold only the stage, sensor, comparator, latch and bias; release_cut from the START_CODE = 200 build; the pulse count of codes 127 to 129 read in win16; KLU, the default charge tolerance and a 5 ns step in the whole-charger benches; no bench stopped short.
-     - CI wall time and the CPU-minutes of each bench in the README. State: every row runs at full length at every corner and sample, and every run ends except those of the crossover benches that crawl at the hot corners with the extracted stage (``sensor_hot_steps`` in ``signoff/pending``), which stop at their 8-minute limit; the cost is over its aim (``ci_time``).
+     - Lean DPWM and ramp reference; MIM instead of MOS decoupling on VBP; crossover benches that hold only the stage, sensor, comparator, latch and bias, on the Sparse solver, under which no run crawls; release_cut from the START_CODE = 200 build; the pulse count of codes 127 to 129 read in win16; KLU, the default charge tolerance and a 5 ns step in the whole-charger benches; a 6 ns step with a 2 ns guide in the DNL bench; the control power taken in two runs, so that the synthesised controller's cells are not evaluated at every step of the analog blocks; no bench stopped short.
+     - CI wall time and the CPU-minutes of each bench in the README. State: every row runs at full length at every corner and sample, every run ends, and the cost is over its aim (``ci_time`` in ``signoff/pending``).
    * - R14
      - The extracted stage's 612 fingers cost 8.5 times the schematic's time with the same figures.
      - Parallel fingers merged into one device each (scripts/merge_fingers.py, never m=), signed off with ``extracted`` in ``signoff/stage.toml`` and given to the stage in ``signoff/divrise.toml``.

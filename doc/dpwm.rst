@@ -106,27 +106,36 @@ The sequencing is the controller's, stepped at the falling CLK edge, half a peri
 Time step of the DNL bench
 --------------------------
 
-The DNL bench runs gear at the default charge tolerance with a 4 ns maximum step, and a bench source puts a
-breakpoint every nanosecond from 5 to 65 ns after each rising CLK edge, where the release and the kick are
-integrated. A width is read from the rising CLK edge to the ramp's crossing of VREF, extrapolated from a line through
-the ramp's saved points between 0.8 and 0.97 of VREF. The bench was checked against a reference at a 0.25 ns maximum
-step on a copy of benches/dnl.sp whose select lines hold code 119 through the settle and then step through codes
-120 to 135 and 240 to 246, one code a cycle (``.tran 0.1n 33.6u 0 0.25n`` against ``0 4n``, each run with
+The DNL bench runs gear at the default charge tolerance with a 6 ns maximum step, and a bench source puts a
+breakpoint every 2 ns from 5 to 65 ns after each rising CLK edge, where the release and the kick are integrated. A
+width is read from the rising CLK edge to the ramp's crossing of VREF, extrapolated from a line through the ramp's
+saved points between 0.8 and 0.97 of VREF. The bench was checked against a reference at a 0.25 ns maximum step on a
+copy of benches/dnl.sp whose select lines hold code 119 through the settle and then step through codes 120 to 135
+and 240 to 246, one code a cycle (``.tran 0.1n 33.6u 0 0.25n`` against the bench's step and guide, each run with
 ``signoff sim CONFIG BENCH --corner CORNER --samples 0`` on this DPWM):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Largest width difference, codes 120 to 135 and 240 to 246 (LSB)
-     - Mean difference (LSB)
-   * - tt
+   * - Step and guide
+     - Largest width difference at tt (LSB)
+     - Mean at tt (LSB)
+     - Largest width difference at ff_hot (LSB)
+     - Mean at ff_hot (LSB)
+   * - 6 ns, breakpoints every 2 ns (the bench)
+     - 0.066
+     - +0.012
+     - 0.037
+     - +0.023
+   * - 4 ns, breakpoints every 1 ns (the bench before)
      - 0.048
      - +0.021
-   * - ff_hot
      - 0.068
      - +0.040
 
-The same copy at a 10 ns maximum step read 0.155 LSB off at ff_hot, and at 4 ns without the breakpoint source
-0.35 LSB off at tt, so neither is used.
+Over codes 10 to 49 at tt (60 us copies of the CI run of 8c02cfa's deck), the 6 ns step with the 2 ns guide took
+20 % fewer Newton iterations than the 4 ns step with the 1 ns guide. With the kick at three times the ramp current
+(tried and taken out, Design failures) an 8 ns step with the 2 ns guide read 0.121 LSB off at tt, against 0.069 LSB
+at 6 ns. On the DPWM before, a 10 ns step read 0.155 LSB off at ff_hot, and a 4 ns step without the guide 0.35 LSB
+off at tt.
 

@@ -112,6 +112,11 @@ DPWM gain moves with mismatch (open)
    Attempts: (1) series-stacked ramp sources broke the code-0 cancellation and were taken out; (2) kick mirrors of 2/1 um instead of 1/0.5 um took sigma at code 246 from 3.9 to 3.4 LSB and at code 10 from 0.64 to 0.33 LSB, so the kick is not the main term; (3) ramp-source halves of four times the area (24/16 um) took sigma to 1.06 LSB at code 128 and 2.4 LSB at code 246, but the first pulse after PD release grew to 70 LSB because the preset no longer matched the larger sources. None is in the design; the DPWM in the charger is the one the whole-charger runs use.
    Fix: open. Sources of about 25 times the area, with the preset retuned, are the next step; listed in ``signoff/pending``.
 
+Shortest DPWM steps short at ff_hot (open)
+   Cause: not found. At ff_hot the steps from code 10 to 14 come out 0.2 to 0.6 LSB short, so the DNL read 0.445 to 0.613 LSB over ff_hot's five samples in the CI run of 8c02cfa, the worst at code 11 in every one (-0.47 LSB at code 11 without mismatch, in a 40 us copy of that run's deck for codes 10 to 29, with the LSB taken as 1/256 of the period). Code 10 trips about 39 ns after the one-shot, a few nanoseconds after the kick ends, so the kick's end is the suspect.
+   Attempts, each with signoff sim of the DNL bench on a copy of the configuration: (1) a kick of three times the ramp current (six mirror outputs and six source halves on the zero-code replica, and six outputs on the full-scale replica's kick), so that the kick ends about twice as early: code 11's step without mismatch went to -0.20 LSB and the DNL over ff_hot's five samples to 0.163 to 0.425 LSB, but the LSB spread over those samples from 4.000 to 4.012 ns to 3.903 to 4.049 ns, so the duty error at code 246 read -7.08 to +2.50 LSB and one sample's code-246 margin 24.5 ns; (2) twice the ramp current: DNL 0.146 to 0.303 LSB at ff_hot and 0.113 to 0.164 LSB at tt, but at tt the duty error at code 128 read -2.10 to +2.82 LSB (two of five samples outside 2 LSB), at code 246 -2.65 to +3.51 LSB (four outside) and the code-246 margin 18.9 ns in one sample, against -1.95 to +0.67, -2.42 to +1.73 and 25.8 to 42.0 ns with the kick at 1.5 times; (3) kick mirror devices of 0.5/0.25 um instead of 1/0.5 um, for a faster turn-off: code 11's step without mismatch went to -0.60 LSB, worse, so the mirror's speed is not the cause. None is in the design; the kick stays at 1.5 times the ramp current.
+   Fix: open. Listed in ``signoff/pending``.
+
 Big segment not enabled in the N_ch = 16 window
    Cause: the window preset, not the sensor. It put the reservoir where both segments track, but only the small segment runs until the segment latch sets, at the earliest 8 cycles after the first pulse. On the small segment's 18 ohm the inductor current fell from the tracking 2.2 mA to 0.5 to 1.3 mA (tt, CI run of 60b04e7), so the sensor read about 1 mW, below the crossover, and the tank then took the small segment's RC of about 90 us to come back. A stage-alone calibration (benches/tankcal.sp at every corner) shows the stage's own SW level within 1.2 mV of code/256 of the supply, so the rest of the offset is the DPWM's width error (-0.4 LSB at tt, -1 LSB at ff_hot, and at the ss corners the ramp reference still settling).
    Fix: the tracking preset clamps the reservoir on a target that follows SEG, with each corner's fitted tank resistance for the segments that run and its measured DPWM width error, through the segment decision, and lets go about 1.4 us after SEG rises. The first try let go at a fixed 17 us, before the flip (it came 2 to 3 us later than the latch hold's end), and the current then rose to 4.1 mA and the settle read +41 to +55 %.
@@ -180,9 +185,9 @@ Device bypass moved the pulse widths
    Cause: ``.options bypass=1`` cut the load time by 37 % but shortened the code-127 high-side pulses from 495.6 to 457.8 ns (hold128 probe at tt), and with KLU it more than doubled the Newton iterations.
    Fix: not used.
 
-Gate-level controller enables the drivers early (open)
-   Cause: not found. In the control-power bench the synthesised controller, simulated as kit-cell transistors, enabled the drivers 2.3 to 2.8 us after PD release, where the RTL and the same netlist in Icarus with the kit's Verilog models take 5.8 us.
-   Fix: open. Listed in ``signoff/pending``.
+Gate-level controller enables the drivers early
+   Cause: a numerical artifact of the kit's flip-flops at ngspice's default time-step tolerance (trtol = 7), not the netlist. In the control-power bench the synthesised controller, simulated as kit-cell transistors, enabled the drivers 2.3 to 2.8 us after PD release on an earlier design and 3.3 us on this one, where the RTL takes 5.8 us. By hand, the controller alone at the default tolerance let the second stage of the release synchroniser take the first stage's new output at the same clock edge (at a 2 ns step), or the wake counter jump from 0 to 3 (at 20 ns), with flip-flop outputs moving before their clock crossed half supply; at trtol = 1 the sequence matched the RTL edge for edge. The netlist in Icarus with the kit's functional models matched the RTL up to 20 us. The control-power figure of the earlier benches (68.9 uW) was read with the charger mis-sequenced this way.
+   Fix: the control-power bench runs the charger with the co-simulated controller and the synthesised controller alone at trtol = 1, and compares every controller output's edges with the RTL's (``gl_edge_mismatches``, 0 at tt by hand, 19 edges within 1.0 to 1.4 ns). The kit latch that holds the driver enable still runs at the default tolerance in every whole-charger bench (``enable_latch_upset`` in ``signoff/pending``).
 
 Default charge tolerance gave stray DPWM pulses
    Cause: at ngspice's default charge tolerance (10 fC) instead of 1 fC, the DNL bench at tt without mismatch counted 21 stray pulses, and the code-129 pulses of the whole charger moved by 1 to 3 ns at ss_cold. The LSB unit's bottom plate holds about 15 fC, so a 10 fC tolerance no longer bounded the latches' integration error.
@@ -196,9 +201,9 @@ Sign-off run time (open)
    Cause: the first whole sign-off run took about 116 minutes on 8 cores, most of it in the N_ch = 64 window and the DNL runs, and the repaired DPWM and its ramp reference then needed the gear method, the 1 fC charge tolerance and the 2 ns step, so that the whole charger cost about 17 s of CPU per simulated microsecond once the stage switched and about 100 s for power-down and the wake. Six attempts on the solver settings are recorded above: the default solver instead of KLU (kept then); a 5 ns maximum step (a runt pulse); device bypass (pulse widths moved); the default charge tolerance (stray DPWM pulses); the trapezoidal method at 2 ns and at 4 ns (stray high-side glitches). With the DPWM and ramp reference rebuilt without latches (99 and 112 devices), KLU, the default tolerance and a 5 ns step became usable and every bench runs at full length, but the whole sign-off still sums to about 600 CPU-minutes: dnl, win64 and win16 take about 400 of them. The gate-level control-power run alone took 45 minutes for 31 us at about 87 s of CPU per us (over its first 6 us KLU, and KLU with gear and a 5 ns step, were slower than the default solver, gear at a 5 ns step was 4 % faster, and the trapezoidal method at 5 ns 25 % faster, but that method gave high-side glitches in the whole-charger benches at 4 ns), and since signoff starts the runs in the order of the rows it started about 70 minutes into the run, so the run ended near CI's two hours.
    Fix: open. The control-power bench reads its cycles from 8.5 us instead of after the big segment joins (the VDD pin feeds no part of the stage), and the stage's configuration runs beside the charger's. With ten cycles (a 19 us run) and the crossover benches stopping crawling runs at 8 minutes (next entry), the CI run of 8c02cfa took 6505 s and about 680 CPU-minutes, and the control-power run, started about 67 minutes in, ended it 40 minutes later; the crossover limit is now 6 minutes. A five-cycle control-power window (a 14 us run) was tried by hand but its run took over 33 minutes alone, longer than the 19 us run's 30, so it was not kept. The per-bench CPU-minutes of that run are in the README, and ``ci_time`` in ``signoff/pending`` holds the miss.
 
-Sensor crawls at the hot corners with the extracted stage (open)
-   Cause: in the crossover benches at ss_hot and ff_hot some runs (two and four of five samples in the crossover bench, the nominal runs of crossover80 at ss_hot and of crossover230 at ss_hot and ff_hot) had not ended after 15 minutes, where the others take 1.5 to 5. In a copy of ss_hot sample 1 ngspice took steps of 0.01 to 0.5 ns from the first falling PWM edge on, with the sensor's loop nodes (sa, sb, gcg, xa, xb, rep) moving by tens of uV at every step, and 2.6 us took over 90 s. The same deck with the stage's schematic ran in a minute, and with all of the extraction's coupling capacitors cut in 6 s; a 7 aF and a 1.5 aF coupling from SW to the high-side drivers' middle nodes each brought the crawl back alone, but dropping the 14 couplings under 10 aF from the merged netlist did not cure the other runs. A larger dominant-pole capacitor in the sensor (2 and 4 times), a 30 fF load on its cascode nodes, a 5 ns maximum step, the trapezoidal method and 0.1 to 1 fF of shunt capacitance on every node did not cure it either.
-   Fix: open. The crossover benches stop such runs at 6 minutes (8 in the CI run of 8c02cfa) and their rows stay in ``signoff/pending`` with the figures of the runs that end.
+Sensor crawls at the hot corners with the extracted stage
+   Cause: with the KLU solver, Newton reached its iteration limit on every step over about 0.5 ns once the sensor's loop was parked after the first falling PWM edge. The step was cut by 8, doubled again and failed again, so a copy of ss_hot sample 1 took 106,718 iterations for 3,025 points up to 2.3 us, where sample 2 took 5,743 for 1,563, and the loop nodes wandered by about 0.5 mV from step to step. Which runs crawled hung on small details of the deck: 10 fF on the pair drains ended sample 1 but made sample 2 crawl, and the aF couplings from SW switched it on and off. The crossover80 stop at ss_cold (time step too small at 43 ns, in power-down) had the same source. Why KLU stalls there was not found. With the Sparse solver and the same tolerances, sample 1 takes 5,238 iterations for 1,541 points.
+   Fix: the crossover benches use the Sparse solver with gear (benches/crossover_setup.sp). By hand with signoff sim, every run of crossover (five samples a corner), crossover80 and crossover230 ended at every corner, in 94 to 145 s with two runs side by side. Where the KLU runs of the CI run of 8c02cfa ended, the figures agree to 0.0005 mW, except ss_cold sample 3, which flips one clock cycle earlier (33.5 against 34.5 us, 1.358 against 1.390 mW); the two solvers keep that difference at reltol=1e-4, so that decision is marginal. The crawl had hidden two misses: crossover80 reads 1.510 mW at ss_hot (open, listed in ``signoff/pending``), and crossover230 did not flip inside its ramp at ss_cold and ss_hot, where the input power reached only 1.28 mW over the ramp's last 10 us because the tank at code 230 is nearer 24 ohm than code 128's 18. crossover230 now ramps its load to 2.3 mW instead of 1.8 mW and reads 1.211, 1.314, 1.392 and 1.047 mW at tt, ss_cold, ss_hot and ff_hot (signoff sim by hand).
 
 Driver-enable latch dropped inside one step (open)
    Cause: in 121 us of win16 at tt with the 1 fC tolerance and the 2 ns step, the kit latch that holds the driver enable while PWM is high (xenl, a dlxtn_1) dropped its output at 11.997 us inside one 0.81 ns step, with PWM high and its input steady, and that pulse ended 3 ns early. The same run with KLU, the default tolerance and a 5 ns step did not show it. It is the same class as the DPWM's latch upset: a regenerative node of a few femtofarads.

@@ -10,8 +10,13 @@ P = 'pfet_01v8_hvt'
 PLVT = 'pfet_01v8_lvt'
 PRAMP = 'pfet_01v8'
 
-# Half of a ramp source. The array and the full-scale replica take two, the kick and the zero-code replica three.
+# Half of a ramp source. The array and the full-scale replica take two, the zero-code replica three.
 RAMP_W, RAMP_L, RAMP_NF = 12, 8, 2
+
+# Kick mirror outputs, each carrying the kick tail's half ramp current
+# Three make the kick 1.5 times the ramp current. Four and six met the DNL at ff_hot, but spread the gain and the
+# duty error over the mismatch samples (Design failures).
+KICK_OUTPUTS = 3
 UNIT = 'sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6'
 STRAP_FF = 0.2
 
@@ -95,7 +100,7 @@ class Netlist:
         self.add(f'Cw_{gate} {gate} VSS 3f')
 
     def kick_outputs(self, name, drain, gate):
-        for index in range(3):
+        for index in range(KICK_OUTPUTS):
             self.add(mos(f'{name}{index}', drain, gate, 'VDD', 'VDD', PRAMP, 1, 0.5,
                          'kick output, 1.5 times the ramp current from three' if index == 0 else None))
 
@@ -205,8 +210,8 @@ def dpwm():
     # replica is reset by the one-shot alone, because the replica kick pair in the ramp reference still needs it
     # after the array has tripped.
     add('* Zero-code replica')
-    net.source('MZ', 'ZR', 3, '1.5 times the ramp current, the kick current')
-    for index in range(3):
+    net.source('MZ', 'ZR', KICK_OUTPUTS, '1.5 times the ramp current, the kick current')
+    for index in range(KICK_OUTPUTS):
         add(mos(f'MKZ{index}', 'ZR', 'VDD', 'VDD', 'VDD', PRAMP, 1, 0.5, 'kick output drain, held off' if index == 0 else None))
     add(mos('MKZC', 'VSS', 'ZR', 'VSS', 'VSS', N, 4, 2, 'comparator input gate, as on the ramp'))
     net.node_fixed('Z', 'ZR', 'OS')

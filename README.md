@@ -2,7 +2,7 @@
 
 Divrise is a charging macro for a SKY130 wireless microcontroller. It fills the 5 uF reservoir behind the radio's transmit burst from the 1.8 V supply through a synchronous buck whose duty code rises one LSB every N_ch switching cycles, from code 10 to code 246. The reservoir follows the duty, so it charges adiabatically instead of through a switch that wastes half the energy. A segmented power stage keeps the efficiency up at low power: only the small segment switches until the sensed input power crosses about 1.2 mW, and then the big segment joins it for the rest of the charge.
 
-Every analog block is a transistor-level SPICE subcircuit on the SKY130 PDK, and the controller is synthesisable SystemVerilog that joins the ngspice transient through d_cosim on Icarus Verilog.
+Every analog block is a transistor-level SPICE subcircuit on the SKY130 PDK, and the controller is synthesisable SystemVerilog that joins the ngspice transient through d_cosim on Icarus Verilog and is placed and routed on sky130_fd_sc_hd by the OpenROAD flow. A real-number SystemVerilog model of the whole charger, with parameters from block simulations at each corner, gives the full-charge efficiency (`doc/model.rst`). The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -120,14 +120,14 @@ The DPWM and its ramp reference hold 99 and 112 MOS devices. In the DNL bench at
 
 ## Set-up
 
-You need the tools of the project's machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, and the SKY130 PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on that machine. Then run:
+You need the tools of the project's machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on that machine. Then run:
 
 ```
 python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` builds the co-simulated controller (one build for each start code the benches use), the synthesised controller as kit-cell SPICE, the gm/ID and delay tables, the stage's layout (`build/layout/stage.gds`) and its extraction with the parallel fingers merged (`build/stage_merged.spice`) under `build/`. `make charge` runs a whole charge at the typical corner, and `make test` runs the unit tests and `signoff run` on every configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items of `signoff/pending`, which `make test` prints first.
+`make` builds the co-simulated controller (one build for each start code the benches use), the synthesised controller as kit-cell SPICE, the gm/ID and delay tables, the stage's layout (`build/layout/stage.gds`) and its extraction with the parallel fingers merged (`build/stage_merged.spice`) under `build/`. `make charge` runs a whole charge at the typical corner, `make flow` places and routes the controller (`flow/`), `make sweep` runs the model over N_ch at every corner, `make datasheet` regenerates the datasheet's tables and plots from a sign-off run, and `make test` runs the unit tests and `signoff run` on every configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items of `signoff/pending`, which `make test` prints first.
 
 ## Repository
 
@@ -135,10 +135,12 @@ make
 |---|---|
 | `spice/` | One subcircuit per block, and the `charger` top level |
 | `rtl/` | Controller and its d_cosim wrapper |
+| `model/` | Real-number model of the charger, one module a block, around the controller's RTL |
+| `flow/` | OpenROAD flow settings, constraints and script for the controller |
 | `benches/` | ngspice testbenches, one per row of the specification and of the project's own, the shared board, tracking preset, ramp reference sequence and solver options, and the stage-alone tank calibration (`tankcal`) whose figures the tracking preset takes |
-| `divrise/` | Measurement code (efficiency, DNL, crossover, release, pulses per code) |
-| `scripts/` | Tables, synthesis and netlist generators, and the merge of the extracted stage's parallel fingers |
+| `divrise/` | Measurement code (efficiency, DNL, crossover, release, pulses per code), the model and control-power command benches and the flow's report reader |
+| `scripts/` | Tables, synthesis and netlist generators, the merge of the extracted stage's parallel fingers, the model sweep and the datasheet's generators |
 | `layout/` | The stage's layout script and its picture script |
 | `signoff/` | Sign-off configurations, the locked limits and the list of open items |
-| `doc/` | Design review table and the record of design failures |
+| `doc/` | Datasheet (`doc/datasheet.rst`, its generated results and plots), block notes, design review table and the record of design failures |
 | `tests/` | Unit tests, their inputs and the planted faults |
