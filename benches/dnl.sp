@@ -162,12 +162,15 @@ xcodebuf5 code5_in 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_1
 xcodebuf6 code6_in 0 0 vdd vdd code6 sky130_fd_sc_hd__buf_1
 xcodebuf7 code7_in 0 0 vdd vdd code7 sky130_fd_sc_hd__buf_1
 
-* Time-step guide: a breakpoint every 2 ns from 5 to 65 ns after each rising CLK edge, so the release and the
-* kick are integrated at 2 ns steps while the rest of the ramp takes 6 ns steps
-vguide guide 0 pwl(0 0 0.5u 0 0.504u 0 0.505u 1m 0.507u 0m 0.509u 1m 0.511u 0m 0.513u 1m 0.515u 0m 0.517u 1m
-+ 0.519u 0m 0.521u 1m 0.523u 0m 0.525u 1m 0.527u 0m 0.529u 1m 0.531u 0m 0.533u 1m 0.535u 0m 0.537u 1m 0.539u 0m
-+ 0.541u 1m 0.543u 0m 0.545u 1m 0.547u 0m 0.549u 1m 0.551u 0m 0.553u 1m 0.555u 0m 0.557u 1m 0.559u 0m 0.561u 1m
-+ 0.563u 0m 0.565u 1m 1.5u 0) r=0.5u
+* Time-step guide: a breakpoint every nanosecond from 5 to 65 ns after each rising CLK edge, so the release
+* and the kick are integrated at 1 ns steps while the rest of the ramp takes 4 ns steps
+vguide guide 0 pwl(0 0 0.5u 0 0.504u 0 0.505u 1m 0.506u 0m 0.507u 1m 0.508u 0m 0.509u 1m 0.510u 0m 0.511u 1m
++ 0.512u 0m 0.513u 1m 0.514u 0m 0.515u 1m 0.516u 0m 0.517u 1m 0.518u 0m 0.519u 1m 0.520u 0m 0.521u 1m
++ 0.522u 0m 0.523u 1m 0.524u 0m 0.525u 1m 0.526u 0m 0.527u 1m 0.528u 0m 0.529u 1m 0.530u 0m 0.531u 1m
++ 0.532u 0m 0.533u 1m 0.534u 0m 0.535u 1m 0.536u 0m 0.537u 1m 0.538u 0m 0.539u 1m 0.540u 0m 0.541u 1m
++ 0.542u 0m 0.543u 1m 0.544u 0m 0.545u 1m 0.546u 0m 0.547u 1m 0.548u 0m 0.549u 1m 0.550u 0m 0.551u 1m
++ 0.552u 0m 0.553u 1m 0.554u 0m 0.555u 1m 0.556u 0m 0.557u 1m 0.558u 0m 0.559u 1m 0.560u 0m 0.561u 1m
++ 0.562u 0m 0.563u 1m 0.564u 0m 0.565u 1m 1.5u 0) r=0.5u
 rguide guide 0 1meg
 
 * Blocks
@@ -182,7 +185,7 @@ xpwmbuf pwm 0 0 vdd vdd pwm_load sky130_fd_sc_hd__buf_4
 
 * Gear integration at the default charge tolerance; KLU is the faster solver for the two capacitor arrays.
 .options klu method=gear
-.tran 1n 257.6u 0 6n
+.tran 1n 257.6u 0 4n
 
 .control
 set num_threads=1

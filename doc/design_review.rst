@@ -182,7 +182,7 @@ the sign-off run named in the README, the others from the hand runs that ``doc/d
      - Rows ``control_power``, ``gatelevel_edges``, ``pd_current``, ``logic_reset`` (the reset test now counts PAR, RUN, SLOW and the select lines), ``logic_bench`` and the flow's ``flow_violations`` and ``flow_slack``. State: see the README.
    * - R13
      - Every long row cost far more than CI could hold.
-     - Lean DPWM and ramp reference; MIM instead of MOS decoupling on VBP; crossover benches that hold only the stage, sensor, comparator, latch and bias, on the Sparse solver, under which no run crawls; release_cut from the START_CODE = 200 build; the pulse count of codes 127 to 129 read in win16; KLU, the default charge tolerance and a 5 ns step in the whole-charger benches; a 6 ns step with a 2 ns guide in the DNL bench; the control power taken in two runs, so that the synthesised controller's cells are not evaluated at every step of the analog blocks; no bench stopped short.
+     - Lean DPWM and ramp reference; MIM instead of MOS decoupling on VBP; crossover benches that hold only the stage, sensor, comparator, latch and bias, on the Sparse solver, under which no run crawls; release_cut from the START_CODE = 200 build; the pulse count of codes 127 to 129 read in win16; KLU, the default charge tolerance and a 5 ns step in the whole-charger benches; the control power taken in two runs, so that the synthesised controller's cells are not evaluated at every step of the analog blocks; no bench stopped short.
      - CI wall time and the CPU-minutes of each bench in the README. State: every row runs at full length at every corner and sample, every run ends, and the cost is over its aim (``ci_time`` in ``signoff/pending``).
    * - R14
      - The extracted stage's 612 fingers cost 8.5 times the schematic's time with the same figures.

@@ -106,13 +106,13 @@ The sequencing is the controller's, stepped at the falling CLK edge, half a peri
 Time step of the DNL bench
 --------------------------
 
-The DNL bench runs gear at the default charge tolerance with a 6 ns maximum step, and a bench source puts a
-breakpoint every 2 ns from 5 to 65 ns after each rising CLK edge, where the release and the kick are integrated. A
-width is read from the rising CLK edge to the ramp's crossing of VREF, extrapolated from a line through the ramp's
-saved points between 0.8 and 0.97 of VREF. The bench was checked against a reference at a 0.25 ns maximum step on a
-copy of benches/dnl.sp whose select lines hold code 119 through the settle and then step through codes 120 to 135
-and 240 to 246, one code a cycle (``.tran 0.1n 33.6u 0 0.25n`` against the bench's step and guide, each run with
-``signoff sim CONFIG BENCH --corner CORNER --samples 0`` on this DPWM):
+The DNL bench runs gear at the default charge tolerance with a 4 ns maximum step, and a bench source puts a
+breakpoint every nanosecond from 5 to 65 ns after each rising CLK edge, where the release and the kick are
+integrated. A width is read from the rising CLK edge to the ramp's crossing of VREF, extrapolated from a line through
+the ramp's saved points between 0.8 and 0.97 of VREF. The bench was checked against a reference at a 0.25 ns maximum
+step on a copy of benches/dnl.sp whose select lines hold code 119 through the settle and then step through codes
+120 to 135 and 240 to 246, one code a cycle (``.tran 0.1n 33.6u 0 0.25n`` against the bench's step and guide, each
+run with ``signoff sim CONFIG BENCH --corner CORNER --samples 0`` on this DPWM):
 
 .. list-table::
    :header-rows: 1
@@ -122,20 +122,23 @@ and 240 to 246, one code a cycle (``.tran 0.1n 33.6u 0 0.25n`` against the bench
      - Mean at tt (LSB)
      - Largest width difference at ff_hot (LSB)
      - Mean at ff_hot (LSB)
-   * - 6 ns, breakpoints every 2 ns (the bench)
-     - 0.066
-     - +0.012
-     - 0.037
-     - +0.023
-   * - 4 ns, breakpoints every 1 ns (the bench before)
+   * - 4 ns, breakpoints every 1 ns (the bench)
      - 0.048
      - +0.021
      - 0.068
      - +0.040
+   * - 6 ns, breakpoints every 2 ns (tried)
+     - 0.066
+     - +0.012
+     - 0.037
+     - +0.023
 
-Over codes 10 to 49 at tt (60 us copies of the CI run of 8c02cfa's deck), the 6 ns step with the 2 ns guide took
-20 % fewer Newton iterations than the 4 ns step with the 1 ns guide. With the kick at three times the ramp current
-(tried and taken out, Design failures) an 8 ns step with the 2 ns guide read 0.121 LSB off at tt, against 0.069 LSB
-at 6 ns. On the DPWM before, a 10 ns step read 0.155 LSB off at ff_hot, and a 4 ns step without the guide 0.35 LSB
-off at tt.
+The 6 ns step with the 2 ns guide took 20 % fewer Newton iterations over codes 10 to 49 at tt (60 us copies of the
+CI run of 8c02cfa's deck) and passed the check above, so the CI run of 2ab0750 used it. In that run ss_hot sample 1
+read a DNL of 0.774 LSB at code 245, with the steps from code 243 to 246 short. The same sample's deck read 0.469
+LSB at code 245 with the 4 ns step and 1 ns guide and 0.473 LSB with a 2 ns step and the 1 ns guide (by hand, in
+copies of that run's deck), so the 6 ns step is off by 0.3 LSB there and the bench keeps the 4 ns step. With the kick
+at three times the ramp current (tried and taken out, Design failures) an 8 ns step with the 2 ns guide read 0.121
+LSB off at tt. On the DPWM before, a 10 ns step read 0.155 LSB off at ff_hot, and a 4 ns step without the guide 0.35
+LSB off at tt.
 

@@ -117,6 +117,14 @@ Shortest DPWM steps short at ff_hot (open)
    Attempts, each with signoff sim of the DNL bench on a copy of the configuration: (1) a kick of three times the ramp current (six mirror outputs and six source halves on the zero-code replica, and six outputs on the full-scale replica's kick), so that the kick ends about twice as early: code 11's step without mismatch went to -0.20 LSB and the DNL over ff_hot's five samples to 0.163 to 0.425 LSB, but the LSB spread over those samples from 4.000 to 4.012 ns to 3.903 to 4.049 ns, so the duty error at code 246 read -7.08 to +2.50 LSB and one sample's code-246 margin 24.5 ns; (2) twice the ramp current: DNL 0.146 to 0.303 LSB at ff_hot and 0.113 to 0.164 LSB at tt, but at tt the duty error at code 128 read -2.10 to +2.82 LSB (two of five samples outside 2 LSB), at code 246 -2.65 to +3.51 LSB (four outside) and the code-246 margin 18.9 ns in one sample, against -1.95 to +0.67, -2.42 to +1.73 and 25.8 to 42.0 ns with the kick at 1.5 times; (3) kick mirror devices of 0.5/0.25 um instead of 1/0.5 um, for a faster turn-off: code 11's step without mismatch went to -0.60 LSB, worse, so the mirror's speed is not the cause. None is in the design; the kick stays at 1.5 times the ramp current.
    Fix: open. Listed in ``signoff/pending``.
 
+DNL bench's 6 ns step read the top codes short at ss_hot
+   Cause: a 6 ns maximum step with a breakpoint every 2 ns through the release and the kick passed the 0.25 ns reference check at tt and ff_hot (0.066 and 0.037 LSB) and took 20 % fewer iterations, but in the CI run of 2ab0750 ss_hot sample 1 read a DNL of 0.774 LSB at code 245, with the steps from code 243 to 246 short. Copies of that sample's deck read 0.469 LSB with the 4 ns step and 1 ns guide and 0.473 LSB with a 2 ns step, so the coarser step was 0.3 LSB off at the top codes of that corner, which the check did not cover.
+   Fix: the DNL bench keeps the 4 ns step and the 1 ns guide.
+
+Code-246 pulses alternate while the ramp reference settles at ss_cold (open)
+   Cause: not found. In the stability bench at ss_cold (signoff sim by hand), which holds code 246 from the release, every other pulse up to about 38 us was not tripped before the next rising edge (990 ns) and the ones between ran 525 to 585 ns, far short of the settled 962 ns; the widths then converged over about 30 us. The ramp current starts low at ss_cold (the preset sets VBP about 20 % short of lock there, as the first pulses of win16 show), so code 246 does not trip at first, but why the pulse after an untripped one is short is not known. A charge starts at code 10, where this cannot happen, but a window or restart at a high START_CODE at ss_cold can meet it.
+   Fix: open. It keeps the stability bench from reading the ramp reference's margin at ss_cold (``loop_stability`` in ``signoff/pending``).
+
 Big segment not enabled in the N_ch = 16 window
    Cause: the window preset, not the sensor. It put the reservoir where both segments track, but only the small segment runs until the segment latch sets, at the earliest 8 cycles after the first pulse. On the small segment's 18 ohm the inductor current fell from the tracking 2.2 mA to 0.5 to 1.3 mA (tt, CI run of 60b04e7), so the sensor read about 1 mW, below the crossover, and the tank then took the small segment's RC of about 90 us to come back. A stage-alone calibration (benches/tankcal.sp at every corner) shows the stage's own SW level within 1.2 mV of code/256 of the supply, so the rest of the offset is the DPWM's width error (-0.4 LSB at tt, -1 LSB at ff_hot, and at the ss corners the ramp reference still settling).
    Fix: the tracking preset clamps the reservoir on a target that follows SEG, with each corner's fitted tank resistance for the segments that run and its measured DPWM width error, through the segment decision, and lets go about 1.4 us after SEG rises. The first try let go at a fixed 17 us, before the flip (it came 2 to 3 us later than the latch hold's end), and the current then rose to 4.1 mA and the settle read +41 to +55 %.
@@ -199,7 +207,7 @@ Trapezoidal integration glitched the high-side gate
 
 Sign-off run time (open)
    Cause: the first whole sign-off run took about 116 minutes on 8 cores, most of it in the N_ch = 64 window and the DNL runs, and the repaired DPWM and its ramp reference then needed the gear method, the 1 fC charge tolerance and the 2 ns step, so that the whole charger cost about 17 s of CPU per simulated microsecond once the stage switched and about 100 s for power-down and the wake. Six attempts on the solver settings are recorded above: the default solver instead of KLU (kept then); a 5 ns maximum step (a runt pulse); device bypass (pulse widths moved); the default charge tolerance (stray DPWM pulses); the trapezoidal method at 2 ns and at 4 ns (stray high-side glitches). With the DPWM and ramp reference rebuilt without latches (99 and 112 devices), KLU, the default tolerance and a 5 ns step became usable and every bench runs at full length, but the whole sign-off still sums to about 600 CPU-minutes: dnl, win64 and win16 take about 400 of them. The gate-level control-power run alone took 45 minutes for 31 us at about 87 s of CPU per us (over its first 6 us KLU, and KLU with gear and a 5 ns step, were slower than the default solver, gear at a 5 ns step was 4 % faster, and the trapezoidal method at 5 ns 25 % faster, but that method gave high-side glitches in the whole-charger benches at 4 ns), and since signoff starts the runs in the order of the rows it started about 70 minutes into the run, so the run ended near CI's two hours.
-   Fix: open. The control-power bench reads its cycles from 8.5 us instead of after the big segment joins (the VDD pin feeds no part of the stage), and the stage's configuration runs beside the charger's. With ten cycles (a 19 us run) and the crossover benches stopping crawling runs at 8 minutes (next entry), the CI run of 8c02cfa took 6505 s and about 680 CPU-minutes, and the control-power run, started about 67 minutes in, ended it 40 minutes later; the crossover limit is now 6 minutes. A five-cycle control-power window (a 14 us run) was tried by hand but its run took over 33 minutes alone, longer than the 19 us run's 30, so it was not kept. The per-bench CPU-minutes of that run are in the README, and ``ci_time`` in ``signoff/pending`` holds the miss.
+   Fix: open. The control-power bench reads its cycles from 8.5 us instead of after the big segment joins (the VDD pin feeds no part of the stage), and the stage's configuration runs beside the charger's. With ten cycles (a 19 us run) and the crossover benches stopping crawling runs at 8 minutes, the CI run of 8c02cfa took 6505 s and about 680 CPU-minutes, and the control-power run, started about 67 minutes in, ended it 40 minutes later. A five-cycle control-power window (a 14 us run) was tried by hand but its run took over 33 minutes alone, longer than the 19 us run's 30, so it was not kept. Then the control power was taken in two runs (the charger with the co-simulated controller, and the synthesised controller alone, 8.5 CPU-minutes together), the crossover benches moved to the Sparse solver, under which no run crawls (next entry), and the DNL bench for that run to a 6 ns step with a 2 ns guide (141 CPU-minutes for its 20 runs against 207, but taken out again, next entries): the CI run of 2ab0750 took 4198 s and about 520 CPU-minutes. Its wall time is now set by the whole charge (42 minutes, started when the first N_ch = 16 window ended) and the N_ch = 64 windows. The per-bench CPU-minutes of that run are in the README, and ``ci_time`` in ``signoff/pending`` holds the miss.
 
 Sensor crawls at the hot corners with the extracted stage
    Cause: with the KLU solver, Newton reached its iteration limit on every step over about 0.5 ns once the sensor's loop was parked after the first falling PWM edge. The step was cut by 8, doubled again and failed again, so a copy of ss_hot sample 1 took 106,718 iterations for 3,025 points up to 2.3 us, where sample 2 took 5,743 for 1,563, and the loop nodes wandered by about 0.5 mV from step to step. Which runs crawled hung on small details of the deck: 10 fF on the pair drains ended sample 1 but made sample 2 crawl, and the aF couplings from SW switched it on and off. The crossover80 stop at ss_cold (time step too small at 43 ns, in power-down) had the same source. Why KLU stalls there was not found. With the Sparse solver and the same tolerances, sample 1 takes 5,238 iterations for 1,541 points.
@@ -210,6 +218,6 @@ Driver-enable latch dropped inside one step (open)
    Fix: open. The enable is to be held without a latch. Listed in ``signoff/pending``.
 
 Stage enable fell for one cycle in the whole charge (open)
-   Cause: not found. In the whole charge at tt (``charge``, N_ch = 1) the stage's enable fell at the falling CLK edge at 158.001 us and rose again 132 ns later, so the code-160 pulse ended at 491 ns instead of about 625 ns and the width fell for one code (``charge_width_falls``). The enable is the AND of the controller's driver enable, the clock monitor's clock-present output and the enable latch, and the run saved none of them; the controller's RTL lowers its enable only at the end of the hold and in power-down.
-   Fix: open. The next run of the charge bench is to save the three inputs. Listed in ``signoff/pending``.
+   Cause: the kit latch that holds the enable while PWM is high (xenl, a dlxtn_1). In the whole charge at tt (``charge``, N_ch = 1), the CI run of 2ab0750 saved the enable's inputs: at the falling CLK edges at 158.0 us and 256.0 us the latch's output fell from 1.8 V to 0 within about 1.3 ns while its data (the enable request), its gate (PWM), the controller's driver enable and the clock monitor's output all stayed high, and it came back only when PWM fell and opened the latch. That cut the code-160 pulse at 491 ns and one pulse of the code-246 hold, the two code steps whose width fell (``charge_width_falls``). The same run of the CI of 8c02cfa showed the first drop. A static latch with steady inputs should not flip, so this is taken for the same class as the kit flip-flops' artifact at the default time-step tolerance (Gate-level controller enables the drivers early), not shown yet.
+   Fix: open. The enable is to be held without a storage cell, or the latch checked at trtol = 1 in a short copy of the charge bench around 158 us. Listed in ``signoff/pending``.
 

@@ -71,8 +71,9 @@ The whole charge runs from PD release to the end of the hold at code 246, and it
 and inductor energy over the energy drawn from PVDD and VDD. The window is the one of the transistor bench: four code
 steps from the rising CLK edge at which the select lines first carry code 128, with energies sampled at the bounding
 edges and the reservoir energy at its inner node. The transistor window reads 92.60 % at tt (91.30 % at ss_cold,
-91.23 % at ss_hot and 93.28 % at ff_hot), and only tt is compared. Switching, control and tank energies below are in
-uJ over the whole charge at N_ch = 16.
+91.23 % at ss_hot and 93.28 % at ff_hot), and only tt is compared. The figures below come from ``signoff sim signoff/divrise.toml
+model --corner CORNER`` by hand, before the bench's first CI run. Switching, control and tank energies are in uJ over
+the whole charge at N_ch = 16.
 
 ============  ==========  =========  ==============  ===========  ==========  ===========
 Corner        full16 %    win16 %    Conduction uJ   Switching    Control     Tank uJ
