@@ -160,16 +160,15 @@ The table of rows not met gives each miss with its reason as the pending list st
 - The N_ch = 64 window and the staircase settle of both windows depend on the ramp reference's loop having settled
   when the window's preset takes the DPWM level. At ss_cold it has not, so the big segment can join before the
   N_ch = 64 window.
-- The crossover benches make ngspice crawl at the hot corners with the extracted stage, and runs that do not end
-  give no figure. The cause is not found yet.
-- The DPWM's shortest pulses run long at ff_hot because the kick mirror turns off slowly. The gain mismatch between
-  the array's and the full-scale replica's sources spreads the duty error at the top codes over the samples.
+- The crossover at code 80 reads just above its window at ss_hot.
+- The DPWM's steps from code 10 to 14 come out short at ff_hot, and the gain mismatch between the array's and the
+  full-scale replica's sources spreads the duty error at the top codes over the samples.
 - The re-release after a PD cut settles more slowly at the corners other than tt, which is not analysed yet.
-- The stability bench finds no step above the width noise for the ramp reference at the slow corners, and at ff_hot
-  the sensor loop has no unity-gain crossing at its lowest bias point.
-- In the whole charge, the stage's enable dropped for a fraction of one cycle at one code step, and which of its
-  three inputs fell is not known yet.
-- The sign-off takes longer than the 30-minute aim.
+- The stability bench cannot read the ramp reference's margin at the slow corners, where the loop is still settling
+  when its step comes, and at ff_hot the sensor loop has no unity-gain crossing at its lowest bias point.
+- In the whole charge, the kit latch that holds the stage's enable dropped its output at two falling CLK edges with
+  its inputs steady, and cut two pulses.
+- The sign-off takes longer than its 30-minute aim and its 45-minute bound.
 
 Efficiency and losses
 ---------------------
@@ -248,9 +247,8 @@ hot one. The least setup slack is on the select lines, which must settle within 
 pin, inside the DPWM's one-shot. The least hold slack is between the two flip-flops that synchronise the PD release,
 at the fast corner.
 
-The figures below come from a run of ``signoff sim signoff/divrise.toml flow`` by hand after commit 69c9188, before
-any CI run held the flow. The violations and the worst slack are rows of the results once a sign-off run holds
-them.
+The figures below come from the flow bench of the CI run of c9d0612, whose violations and worst slack are also rows
+of the results.
 
 ==================================================  ====================
 Figure                                              Value

@@ -207,7 +207,7 @@ Trapezoidal integration glitched the high-side gate
 
 Sign-off run time (open)
    Cause: the first whole sign-off run took about 116 minutes on 8 cores, most of it in the N_ch = 64 window and the DNL runs, and the repaired DPWM and its ramp reference then needed the gear method, the 1 fC charge tolerance and the 2 ns step, so that the whole charger cost about 17 s of CPU per simulated microsecond once the stage switched and about 100 s for power-down and the wake. Six attempts on the solver settings are recorded above: the default solver instead of KLU (kept then); a 5 ns maximum step (a runt pulse); device bypass (pulse widths moved); the default charge tolerance (stray DPWM pulses); the trapezoidal method at 2 ns and at 4 ns (stray high-side glitches). With the DPWM and ramp reference rebuilt without latches (99 and 112 devices), KLU, the default tolerance and a 5 ns step became usable and every bench runs at full length, but the whole sign-off still sums to about 600 CPU-minutes: dnl, win64 and win16 take about 400 of them. The gate-level control-power run alone took 45 minutes for 31 us at about 87 s of CPU per us (over its first 6 us KLU, and KLU with gear and a 5 ns step, were slower than the default solver, gear at a 5 ns step was 4 % faster, and the trapezoidal method at 5 ns 25 % faster, but that method gave high-side glitches in the whole-charger benches at 4 ns), and since signoff starts the runs in the order of the rows it started about 70 minutes into the run, so the run ended near CI's two hours.
-   Fix: open. The control-power bench reads its cycles from 8.5 us instead of after the big segment joins (the VDD pin feeds no part of the stage), and the stage's configuration runs beside the charger's. With ten cycles (a 19 us run) and the crossover benches stopping crawling runs at 8 minutes, the CI run of 8c02cfa took 6505 s and about 680 CPU-minutes, and the control-power run, started about 67 minutes in, ended it 40 minutes later. A five-cycle control-power window (a 14 us run) was tried by hand but its run took over 33 minutes alone, longer than the 19 us run's 30, so it was not kept. Then the control power was taken in two runs (the charger with the co-simulated controller, and the synthesised controller alone, 8.5 CPU-minutes together), the crossover benches moved to the Sparse solver, under which no run crawls (next entry), and the DNL bench for that run to a 6 ns step with a 2 ns guide (141 CPU-minutes for its 20 runs against 207, but taken out again, next entries): the CI run of 2ab0750 took 4198 s and about 520 CPU-minutes. Its wall time is now set by the whole charge (42 minutes, started when the first N_ch = 16 window ended) and the N_ch = 64 windows. The per-bench CPU-minutes of that run are in the README, and ``ci_time`` in ``signoff/pending`` holds the miss.
+   Fix: open. The control-power bench reads its cycles from 8.5 us instead of after the big segment joins (the VDD pin feeds no part of the stage), and the stage's configuration runs beside the charger's. With ten cycles (a 19 us run) and the crossover benches stopping crawling runs at 8 minutes, the CI run of 8c02cfa took 6505 s and about 680 CPU-minutes, and the control-power run, started about 67 minutes in, ended it 40 minutes later. A five-cycle control-power window (a 14 us run) was tried by hand but its run took over 33 minutes alone, longer than the 19 us run's 30, so it was not kept. Then the control power was taken in two runs (the charger with the co-simulated controller, and the synthesised controller alone, 8.5 CPU-minutes together), the crossover benches moved to the Sparse solver, under which no run crawls (next entry), and the DNL bench for that run to a 6 ns step with a 2 ns guide (141 CPU-minutes for its 20 runs against 207, but taken out again, next entries): the CI run of 2ab0750 took 4198 s and about 520 CPU-minutes, and the CI run of c9d0612, with the DNL bench back on its 4 ns step, 4050 s and about 500. The wall time is now set by the whole charge (42 minutes, started when the first N_ch = 16 window ended) and the N_ch = 64 windows. The per-bench CPU-minutes of that run are in the README, and ``ci_time`` in ``signoff/pending`` holds the miss.
 
 Sensor crawls at the hot corners with the extracted stage
    Cause: with the KLU solver, Newton reached its iteration limit on every step over about 0.5 ns once the sensor's loop was parked after the first falling PWM edge. The step was cut by 8, doubled again and failed again, so a copy of ss_hot sample 1 took 106,718 iterations for 3,025 points up to 2.3 us, where sample 2 took 5,743 for 1,563, and the loop nodes wandered by about 0.5 mV from step to step. Which runs crawled hung on small details of the deck: 10 fF on the pair drains ended sample 1 but made sample 2 crawl, and the aF couplings from SW switched it on and off. The crossover80 stop at ss_cold (time step too small at 43 ns, in power-down) had the same source. Why KLU stalls there was not found. With the Sparse solver and the same tolerances, sample 1 takes 5,238 iterations for 1,541 points.

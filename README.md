@@ -53,7 +53,7 @@ The code rises by exactly one after N_ch complete cycles. Once the input power s
 
 Every charger bench simulates the drawn stage from its extraction, with the parallel fingers merged (`scripts/merge_fingers.py`), and every other block from its schematic. The DPWM and its ramp reference hold no latch (99 and 112 MOS devices, `doc/dpwm.rst`); the controller sequences the ramp reference and drives the DPWM's select lines. The window benches clamp the reservoir on a tracking target that follows SEG through the segment decision, with each corner's tank resistance from the stage-alone calibration bench `tankcal`, run by hand (no row uses it, so `signoff run` leaves it out).
 
-Figures come from the CI run of commit 2ab0750 (`.ci/run` in a fresh clone with an empty HOME, 8 cores), which took 4198 s and ended SIGNOFF OPEN for the charger, with its four planted faults caught, and SIGNOFF PASS for the stage. A range is the spread over five mismatch samples. The DNL bench's project rows (duty errors, code-246 margin) are judged over tt's samples; the other corners' figures are printed for reference. The generated tables of the datasheet (`doc/results.rst`) give every row of that run.
+Figures come from the CI run of commit c9d0612 (`.ci/run` in a fresh clone with an empty HOME, 8 cores), which took 4050 s and ended SIGNOFF OPEN for the charger, with its four planted faults caught, and SIGNOFF PASS for the stage. A range is the spread over five mismatch samples. The DNL bench's project rows (duty errors, code-246 margin) are judged over tt's samples; the other corners' figures are printed for reference. The generated tables of the datasheet (`doc/results.rst`) give every row of that run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -75,12 +75,12 @@ Figures come from the CI run of commit 2ab0750 (`.ci/run` in a fresh clone with 
 | Crossover input power at code 128, five samples (mW) | 1.0 to 1.5 | 1.256 to 1.299 | 1.319 to 1.358 | 1.432 to 1.475 | 1.060 to 1.108 |
 | Crossover input power at code 80 (mW) | 1.0 to 1.5 | 1.306 | 1.388 | 1.510 | 1.090 |
 | Crossover input power at code 230 (mW) | 1.0 to 1.5 | 1.211 | 1.314 | 1.392 | 1.047 |
-| DPWM DNL, codes 10 to 246, five samples (LSB) | at most 0.5 | 0.150 to 0.417 | 0.099 to 0.386 | 0.126 to 0.774 | 0.414 to 0.609 |
+| DPWM DNL, codes 10 to 246, five samples (LSB) | at most 0.5 | 0.143 to 0.421 | 0.089 to 0.290 | 0.119 to 0.469 | 0.445 to 0.613 |
 | DNL bench: stray pulses; missing codes | 0; 0 | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
-| Duty error at code 10, five samples (LSB) | within 2 | -1.27 to +0.03 | -0.01 to +1.45 | -0.72 to +0.40 | -1.28 to -0.29 |
-| Duty error at code 128, five samples (LSB) | within 2 | -1.88 to +0.69 | -0.77 to +1.97 | -1.47 to +1.16 | -2.19 to -0.04 |
-| Duty error at code 246, five samples (LSB) | within 2 | -2.52 to +1.83 | -2.45 to +2.00 | -2.70 to +0.57 | -1.32 to +1.78 |
-| Code-246 margin to the next edge, five samples (ns) | at least 25 | 25.5 to 42.5 | 20.6 to 38.0 | 26.0 to 38.7 | 27.3 to 39.5 |
+| Duty error at code 10, five samples (LSB) | within 2 | -1.28 to +0.05 | -0.02 to +1.46 | -0.69 to +0.41 | -1.28 to -0.28 |
+| Duty error at code 128, five samples (LSB) | within 2 | -1.95 to +0.67 | -0.72 to +1.99 | -1.43 to +1.15 | -2.17 to -0.02 |
+| Duty error at code 246, five samples (LSB) | within 2 | -2.42 to +1.73 | -2.41 to +2.04 | -2.68 to +0.52 | -1.34 to +1.80 |
+| Code-246 margin to the next edge, five samples (ns) | at least 25 | 25.8 to 42.0 | 20.3 to 37.8 | 26.1 to 38.6 | 27.2 to 39.5 |
 | Ramp cut for one cycle: edges without a pulse; stray pulses | 0; 0 | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
 | Clock stop: time the stage stays enabled (us) | 1.5 to 6 | 3.27 | 4.42 | 4.14 | 2.51 |
 | Clock stop: reservoir charge lost in 20 us (nC) | at most 200 | 56.3 | 75.5 | 71.2 | 43.3 |
@@ -99,32 +99,32 @@ Figures come from the CI run of commit 2ab0750 (`.ci/run` in a fresh clone with 
 | Controller layout: routing, DRC and antenna violations; worst slack (ns) | 0; at least 0 | 0; 0.121 | | | |
 | Stage alone, extracted, N_ch = 16 window (%) | at least 85 | 96.07 | 95.73 | 95.51 | 96.16 |
 
-Rows that miss stand in `signoff/pending` with these figures and their causes where found (Design failures, `doc/failures.rst`). The control power is now taken in two runs, so it reads 72.85 uW where the one-run bench read 68.9 uW with the synthesised controller mis-sequenced by a tolerance artifact of the kit's flip-flops. The DNL at ss_hot sample 1 (0.774 LSB, at code 245) is new in this run, which is the first with the DNL bench's 6 ns step.
+Rows that miss stand in `signoff/pending` with these figures and their causes where found (Design failures, `doc/failures.rst`). The control power is now taken in two runs, so it reads 72.85 uW where the one-run bench read 68.9 uW with the synthesised controller mis-sequenced by a tolerance artifact of the kit's flip-flops.
 
 ### Simulation cost
 
-The CI run of 2ab0750 took 4198 s on 8 cores, against the 30-minute aim and the 45-minute bound, and its simulation runs summed to about 520 CPU-minutes, one ngspice thread each, against the 240 that would let a 2-core machine land (`ci_time` in `signoff/pending`). The charger's configuration took 3861 s for its rows and 208 s for its four planted faults, and the stage's, run beside it, 107 s for its rows. The minutes below are from the start and end times of the run folders, since report.json gives each check's wall time only.
+The CI run of c9d0612 took 4050 s on 8 cores, against the 30-minute aim and the 45-minute bound, and its simulation runs summed to about 500 CPU-minutes, one ngspice thread each, against the 240 that would let a 2-core machine land (`ci_time` in `signoff/pending`). The charger's configuration took 3733 s for its rows and 200 s for its four planted faults, and the stage's, run beside it, 101 s for its rows. The minutes below are from the start and end times of the run folders, since report.json gives each check's wall time only.
 
 | Bench | Runs | CPU-minutes | Longest run (minutes) |
 |---|---|---|---|
-| dnl | 20 | 141 | 7.7 |
-| win64 | 4 | 124 | 33.0 |
-| win16 | 4 | 63 | 16.6 |
-| charge | 1 | 42 | 41.9 |
-| crossover | 20 | 38 | 2.1 |
-| release | 4 | 14 | 3.7 |
-| release_cut | 4 | 14 | 3.9 |
-| stability | 4 | 12 | 3.3 |
-| pdcurrent | 1 | 12 | 12.3 |
-| clkstop | 4 | 10 | 2.8 |
-| ctrlpower (two runs) | 1 | 8.5 | 8.5 |
-| crossover80, crossover230 | 8 | 17 | 2.2 |
+| dnl | 20 | 161 | 8.6 |
+| win64 | 4 | 110 | 29.4 |
+| win16 | 4 | 54 | 14.5 |
+| charge | 1 | 38 | 37.5 |
+| crossover | 20 | 36 | 2.0 |
+| release_cut | 4 | 14 | 3.7 |
+| release | 4 | 11 | 3.5 |
+| stability | 4 | 11 | 3.1 |
+| clkstop | 4 | 11 | 3.0 |
+| pdcurrent | 1 | 10 | 9.6 |
+| ctrlpower (two runs) | 1 | 7.7 | 7.7 |
+| crossover80, crossover230 | 8 | 16 | 2.2 |
 | model | 4 | 7 | 1.9 |
 | stage16 (stage configuration) | 4 | 6 | 1.7 |
-| flow (two cores) | 1 | 1.8 wall | 1.8 |
+| flow (two cores) | 1 | 1.7 wall | 1.7 |
 | rampcut, overlap, startup, logic, reset | 14 | 3 | 0.5 |
 
-The DPWM and its ramp reference hold 99 and 112 MOS devices. In the DNL bench at tt they cost 392 to 409 s of analysis time for 257.6 us (ngspice's `rusage` in the five samples' logs, beside seven other runs), 1.5 to 1.6 s of CPU per simulated us against the 1 s aimed at. The whole charger costs about 6.6 s per simulated us at tt (about 1,000 MOS devices, 2.4 ms and 2,800 Newton iterations a us, by hand over 40 us of win16), set by the switching events and the device count: maximum steps of 5, 10 and 20 ns took the same iterations. The signoff runs start in the order of the specification's rows, so the 42-minute whole charge starts only when the first N_ch = 16 window ends, 15 minutes in, and with the N_ch = 64 windows it sets the wall time.
+The DPWM and its ramp reference hold 99 and 112 MOS devices. In the DNL bench at tt they cost 475 to 504 s of analysis time for 257.6 us (ngspice's `rusage` in the five samples' logs, beside seven other runs), 1.8 to 2.0 s of CPU per simulated us against the 1 s aimed at. The whole charger costs about 6.6 s per simulated us at tt (about 1,000 MOS devices, 2.4 ms and 2,800 Newton iterations a us, by hand over 40 us of win16), set by the switching events and the device count: maximum steps of 5, 10 and 20 ns took the same iterations. The signoff runs start in the order of the specification's rows, so the 38-minute whole charge starts only when the first N_ch = 16 window ends, 13 minutes in, and with the N_ch = 64 windows it sets the wall time. The CI run of 2ab0750 (4198 s) differed only in the DNL bench's step, 6 ns then, which saved 20 CPU-minutes but read 0.3 LSB short at ss_hot's top codes (Design failures).
 
 ## Set-up
 
