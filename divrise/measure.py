@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from .waves import WaveError, codes_at, column, crossings, pulses, read_table, sample
+from .waves import WaveError, codes_at, column, crossings, pulses, read_table, sample, settle_fit
 
 LSB_S = 1e-6 / 256
 
@@ -266,18 +266,8 @@ def tank_fit(table, start, cycles, inductance, period=1e-6):
         if inside.sum() < 3:
             raise WaveError(f"too few points in cycle {index} of the fit")
         means.append(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-    means = np.array(means)
-    steps = np.arange(cycles)
     taus = np.geomspace(0.1, float(cycles), 2000)
-    best = None
-    for tau in taus:
-        decay = np.exp(-steps / tau)
-        basis = np.column_stack([1 - decay, decay])
-        solution, *_ = np.linalg.lstsq(basis, means, rcond=None)
-        error = float(np.sum((basis @ solution - means) ** 2))
-        if best is None or error < best[0]:
-            best = (error, solution[0], solution[1], tau)
-    error, final, initial, tau = best
+    final, initial, tau, error = settle_fit(means, taus)
     if abs(initial - final) < 10 * np.sqrt(error / cycles):
         raise WaveError("the current shows no decay to fit above the scatter of its cycle means")
     if tau in (taus[0], taus[-1]):

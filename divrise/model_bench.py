@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import waves
 from .waves import WaveError, column, crossings, parse_figures, read_table, require
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -107,17 +108,8 @@ def settle_fit(values, shortest=0.2, longest=None):
     if count < 5:
         raise WaveError("too few samples to fit a settling")
     longest = longest or 4.0 * count
-    steps = np.arange(count)
     taus = np.geomspace(shortest, longest, 1500)
-    best = None
-    for tau in taus:
-        decay = np.exp(-steps / tau)
-        basis = np.column_stack([1 - decay, decay])
-        solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
-        error = float(np.sum((basis @ solution - values) ** 2))
-        if best is None or error < best[0]:
-            best = (error, solution[0], solution[1], tau)
-    error, final, first, tau = best
+    final, first, tau, error = waves.settle_fit(values, taus)
     if abs(first - final) < 10 * np.sqrt(error / count):
         raise WaveError("the samples show no settling above their scatter")
     if tau in (taus[0], taus[-1]):

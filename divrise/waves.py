@@ -122,3 +122,20 @@ def require(figures, names, source):
     if missing:
         raise WaveError(f"{source} gives no {', '.join(missing)}")
     return [figures[name] for name in names]
+
+
+def settle_fit(values, taus):
+    """(final, first, tau, squared error) of the least-squares fit of values[k] to final + (first - final) e^(-k/tau)
+    over the candidate taus, in samples."""
+    values = np.asarray(values, dtype=float)
+    steps = np.arange(len(values))
+    best = None
+    for tau in taus:
+        decay = np.exp(-steps / tau)
+        basis = np.column_stack([1 - decay, decay])
+        solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        error = float(np.sum((basis @ solution - values) ** 2))
+        if best is None or error < best[3]:
+            best = (solution[0], solution[1], tau, error)
+    return best
+
