@@ -2,10 +2,11 @@
 * Only the blocks that decide the crossover are held: the stage, the sensor, the crossover comparator, the segment
 * latch and the bias, with the charger's kit cells on their clock, power-down, PWM, enable and hold lines. The DPWM,
 * the ramp reference, the controller and the clock monitor are left out. They only set the PWM width and the
-* enables, which sources give here at the DPWM's measured width, so the sensor sees the charger's pulses. Their VDD
-* current is not in the figure. The control power row of the results reads 71.2 uW for the whole VDD pin at tt (CI
-* run of 5812d03), and the held blocks draw 17 uW of it at this code (vdd_power_uw), so pin_mw reads about 54 uW
-* low against the whole charger.
+* enables, which sources give here at the DPWM's measured width, so the sensor sees the charger's pulses. The bench
+* (python3 -m divrise.crossover) runs this deck first, then every VDD load that it leaves out at the same code in a
+* deck of their own, and adds their VDD power to pin_mw. The controller's own cells are not simulated, so pin_mw
+* still reads their VDD power low, about 2 uW at tt. The held blocks draw 17 uW of the VDD pin at this code at tt
+* (vdd_power_uw).
 * At code 230 the tank is nearer 24 ohm than code 128's 18, so the input power rises about a fifth slower than the
 * load's ramp. A ramp to 1.8 mW reached only 1.28 mW over its last 10 us at ss_hot, short of the crossover, so this
 * code ramps the load to 2.3 mW.

@@ -63,7 +63,7 @@ xbhold hold 0 0 vdd vdd seg_hold sky130_fd_sc_hd__buf_1
 * outputs for the DPWM and the ramp reference are open, so their 4 uA is part of the left-out VDD current.
 xbias vdd 0 pd_a ib_sns ib_xc ib_dp ib_ir bias
 xstage pvdd 0 pwm_s 0 drv_en sw sns stage
-xsensor vdd 0 sw sns pwm_n clk_a pd_a ib_sns vsns sensor
+xsensor vdd 0 sw sns pwm_n pd_a ib_sns vsns sensor
 xxcomp vdd 0 pd_a clk_a vsns vref trip xcomp
 xlatch vdd 0 seg_hold trip req seglatch
 xbreq req 0 0 vdd vdd req_c sky130_fd_sc_hd__buf_1

@@ -66,7 +66,7 @@ vload vl_s 0 pwl(0 {vcstart} {tsettle} {vcstart} {tsettle+tramp} {vcstop})
 rload vl_s vc 0.5
 
 * blocks under test
-xsensor vdd 0 sw sns pwm clk pd ibs vsns sensor
+xsensor vdd 0 sw sns pwm pd ibs vsns sensor
 xxcomp vdd 0 pd clk vsns vref trip xcomp
 xload trip 0 0 vdrv vdrv trip_b sky130_fd_sc_hd__buf_1
 * wire-load estimates, 100 um of metal 2 each

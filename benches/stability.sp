@@ -41,11 +41,10 @@ cstep step vbp 1p
 * sensor common-gate loop, high side held on with SW below PVDD by the drop under test
 vsw sw 0 {vdd-0.026}
 vpwm pwm 0 {vdd}
-vclk clk 0 0
 xsense sns 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwsense sns 0 20f
 vsn vsns 0 1.0
-xsensor vdd 0 sw sns pwm clk pd ibs vsns d1 m3g sensor_core
+xsensor vdd 0 sw sns pwm pd ibs vsns d1 m3g sensor_core
 lbreak_sensor d1 m3g 1meg
 cbreak_sensor m3g inject_sensor 1
 vinject_sensor inject_sensor 0 dc 0 ac 0

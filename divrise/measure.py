@@ -158,6 +158,56 @@ def crossover_power(table, flip_level, window, signal="req"):
     return (energy[1] - energy[0]) / window, flip
 
 
+def cycle_mean(time, values, start, end):
+    """Mean of values from start to end, with both ends interpolated."""
+    inside = (time > start) & (time < end)
+    ends = sample(time, values, [start, end])
+    times = np.concatenate([[start], time[inside], [end]])
+    points = np.concatenate([[ends[0]], values[inside], [ends[1]]])
+    return float(np.trapezoid(points, times) / (end - start))
+
+
+def filtered_crossover(table, vdd, share, signal="req"):
+    """Input power as the averager holds it at the rising CLK edge at which the comparator decides.
+
+    Each cycle's input power, the energy drawn between consecutive rising CLK edges over the cycle's length, passes
+    the averager's share per cycle, y[k] = (1 - share) y[k-1] + share P[k], from 0 at the first edge of the run. The
+    comparator decides at the last rising CLK edge before signal first rises, so signal must be the segment latch's
+    request: SEG follows it through the controller's synchroniser, two and a half cycles later. Returns (power, edge
+    time, code of the pulse that starts at the edge, mean inductor current over the cycle that ends there, reservoir
+    voltage there).
+    """
+    if not 0.0 < share <= 1.0:
+        raise WaveError(f"the averager's share must lie in (0, 1], not {share}")
+    time = column(table, "time")
+    energy, current, reservoir = column(table, "ein"), column(table, "il"), column(table, "vc")
+    edges = crossings(time, column(table, "clk"), vdd / 2)
+    flips = crossings(time, column(table, signal), vdd / 2)
+    if not len(edges):
+        raise WaveError("no rising CLK edge in the run")
+    if not len(flips):
+        raise WaveError(f"{signal} never rises in the run")
+
+    # deciding edge
+    earlier = np.nonzero(edges < flips[0])[0]
+    if len(earlier) < 2:
+        raise WaveError(f"{signal} rises before a whole clock cycle has run")
+    decide = earlier[-1]
+    used = edges[:decide + 1]
+
+    # filter the cycle powers
+    power = np.diff(sample(time, energy, used)) / np.diff(used)
+    level = 0.0
+    for value in power:
+        level = (1.0 - share) * level + share * value
+
+    # state at the edge
+    code = int(codes_at(table, used[-1] + 20e-9, vdd / 2)[0])
+    mean_current = cycle_mean(time, current, used[-2], used[-1])
+    voltage = float(sample(time, reservoir, used[-1])[0])
+    return float(level), float(used[-1]), code, mean_current, voltage
+
+
 def release_times(table, vdd, lsb=LSB_S, settle_pulses=8, last_only=False):
     """For each falling edge of PD: time to the first high-side pulse within 1 LSB of the settled width."""
     time = column(table, "time")
@@ -278,7 +328,7 @@ def tank_fit(table, start, cycles, inductance, period=1e-6):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m divrise.measure")
-    parser.add_argument("figure", choices=["window", "dnl", "crossover", "release", "charge", "pulses", "clocked", "loop", "tank"])
+    parser.add_argument("figure", choices=["window", "dnl", "crossover", "crossover_filtered", "release", "charge", "pulses", "clocked", "loop", "tank"])
     parser.add_argument("table")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--vref", type=float, default=1.145, help="dnl: the comparator's threshold")
@@ -290,7 +340,8 @@ def main(argv=None):
     parser.add_argument("--first", type=int, default=10)
     parser.add_argument("--last", type=int, default=246)
     parser.add_argument("--window", type=float, default=10e-6, help="crossover: averaging time before the flip")
-    parser.add_argument("--signal", default="req", help="crossover: the column that flips")
+    parser.add_argument("--signal", default="req", help="crossover, crossover_filtered: the column that flips")
+    parser.add_argument("--share", type=float, help="crossover_filtered: C_s / (C_s + C_avg), the averager's share per cycle")
     parser.add_argument("--last-release", action="store_true", help="release: report the last release alone")
     parser.add_argument("--start", type=float, default=0.0, help="clocked: first time of the range, s")
     parser.add_argument("--end", type=float, default=1.0, help="clocked: last time of the range, s")
@@ -332,6 +383,17 @@ def main(argv=None):
             power, flip = crossover_power(table, arguments.vdd / 2, arguments.window, arguments.signal)
             print(f"pin_mw = {power * 1e3:.4f}")
             print(f"flip_us = {flip * 1e6:.3f}")
+        elif arguments.figure == "crossover_filtered":
+            if arguments.share is None:
+                raise WaveError("the crossover_filtered figure needs --share")
+            power, edge, code, current, voltage = filtered_crossover(table, arguments.vdd, arguments.share, arguments.signal)
+            if code == 0:
+                raise WaveError("the code lines read 0 at the deciding edge")
+            print(f"pin_mw = {power * 1e3:.4f}")
+            print(f"flip_us = {edge * 1e6:.3f}")
+            print(f"flip_code = {code}")
+            print(f"il_ma = {current * 1e3:.3f}")
+            print(f"vc_share_pct = {100 * voltage / (code / 256 * arguments.vdd):.2f}")
         elif arguments.figure == "release":
             for delay, first, settled in release_times(table, arguments.vdd, last_only=arguments.last_release):
                 print(f"t_us = {delay * 1e6:.4f}")

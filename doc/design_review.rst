@@ -193,3 +193,13 @@ the sign-off run named in the README, the others from the hand runs that ``doc/d
      - The charge bench runs to 314 us, five cycles after both switches open at the end of the hold.
      - Rows ``charge_switches_off`` and ``charge_high_side_off``. State: see the README.
 
+   * - R24
+     - At N_ch = 1 the big segment joined at up to 3.2 mW, as the sensor lost gain at 10 mA and each pulse's first 30 to 50 ns.
+     - Blocks the crossover
+     - Cascodes on gcg, output mirrors, held loop, share after each pulse.
+     - ``crossover_nch1``, ``sensor_margin_10ma``
+   * - R25
+     - The crossover benches left out about 50 uW of VDD power.
+     - Reads the crossover low
+     - A second deck runs the left-out blocks and adds their VDD power.
+     - ``crossover``, ``crossover_code80``, ``crossover_code230``

@@ -75,7 +75,7 @@ xbpwms pwm VSS VSS VDD VDD pwm_n sky130_fd_sc_hd__buf_1
 xstage PVDD PVSS pwm_s seg_en drv_en SW sns stage
 
 * segment crossover
-xsensor VDD VSS SW sns pwm_n clk_a pd_a ib_sns vsns sensor
+xsensor VDD VSS SW sns pwm_n pd_a ib_sns vsns sensor
 xxcomp VDD VSS pd_a clk_a vsns VREF trip xcomp
 xlatch VDD VSS seg_hold trip req seglatch
 

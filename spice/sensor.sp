@@ -1,16 +1,16 @@
 * High-side current sensor
-.subckt sensor VDD VSS SW SNS PWM CLK PD IBS VSNS
-xcore VDD VSS SW SNS PWM CLK PD IBS VSNS d1 d1 sensor_core
+.subckt sensor VDD VSS SW SNS PWM PD IBS VSNS
+xcore VDD VSS SW SNS PWM PD IBS VSNS d1 d1 sensor_core
 .ends sensor
 
 * loop node brought out twice so the stability bench can open it
-.subckt sensor_core VDD VSS SW SNS PWM CLK PD IBS VSNS d1 m3g
+.subckt sensor_core VDD VSS SW SNS PWM PD IBS VSNS d1 m3g
 
 * bias mirror
-* Every sink is a copy of one long unit (W=1, L=16, 1 uA), so the bias that is
+* Every sink is a copy of one unit (W=2, L=8, 1 uA), so the bias that is
 * removed at the output tracks the bias that is forced through the sense FET.
-xnd1 IBS IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, long L for matching at 1 uA
-xnd2 IBS IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second unit takes the other half of 2 uA
+xnd1 IBS IBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 16 um2 for matching, 0.2 V saturation at 1 uA
+xnd2 IBS IBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit takes the other half of 2 uA
 xnpd IBS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the mirror off in power-down
 
 * control logic
@@ -63,34 +63,35 @@ xnch1 chb cq VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 xpch2 ch chb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives eight switch gates
 xnch2 ch chb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives eight switch gates
 
-* share pulse at the rising CLK edge, 35 to 70 ns long
-xpc1 clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ input inverter
-xnc1 clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xpc2 clkd1 clkb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
-xnc2 clkd1 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
-xpc3 clkd2 clkd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
-xnc3 clkd2 clkd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
-xpc5 clkd clkd2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharpens the delayed edge
-xnc5 clkd clkd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+* share window after each pulse
+* C_s is shared from about 15 ns to 35 to 70 ns after PWM falls, once the pulse's charge is on C_avg. A share
+* at the rising CLK edge split the first tens of ns of every pulse with C_s, so short pulses read up to 10 %
+* low against long ones.
+xpc2 pshd1 pwmb1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xnc2 pshd1 pwmb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xpc3 pshd2 pshd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xnc3 pshd2 pshd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xpc5 pshd pshd2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharpens the delayed edge
+xnc5 pshd pshd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xpc1 pshe pshd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
+xnc1 pshe pshd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
-* share start delayed by about 15 ns
-* xcomp decides in the first nanoseconds after the rising CLK edge, so the share
-* must not move VSNS before that.
-xpc6 clkbi clkb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
-xnc6 clkbi clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
-xpc7 clkbd clkbi VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharpens the delayed edge
-xnc7 clkbd clkbi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xpc8 clkbe clkbd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
-xnc8 clkbe clkbd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
-xpc9 clkbs clkbe VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharpens the delayed edge
-xnc9 clkbs clkbe VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+* share start, about 15 ns after PWM falls, when most of the mirrors' tail is in
+xpc6 pshi PWM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xnc6 pshi PWM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xpc7 pshj pshi VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharpens the delayed edge
+xnc7 pshj pshi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xpc8 pshk pshj VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xnc8 pshk pshj VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
+xpc9 psha pshk VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharpens the delayed edge
+xnc9 psha pshk VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
-* request s1 = NOR(clkbs, clkd, PD)
-xps1 s1a clkbs VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series at 3x
-xps2 s1b clkd s1a VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series at 3x
+* request s1 = NOR(psha, pshe, PD)
+xps1 s1a psha VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series at 3x
+xps2 s1b pshe s1a VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series at 3x
 xps3 s1 PD s1b VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series at 3x
-xns1 s1 clkbs VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xns2 s1 clkd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xns1 s1 psha VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xns2 s1 pshe VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xns3 s1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xps4 s1n s1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
 xns4 s1n s1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
@@ -138,28 +139,28 @@ xmo3d rm3c actb rep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.
 xpk1 VDD act rp1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same chain as the replica
 xpk2 rp1 act rp2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same chain as the replica
 xpk3 rp2 act rep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same chain as the replica
-xps5 VDD act sp1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, so m3 idles at 1 uA
+xps5 VDD act sp1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units
 xps6 sp1 act SNS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units
 
 * common-gate pair, chopped
 * ma and mb trade places, each with its own sink, at every falling PWM edge.
 * Their offset then has opposite signs in alternate cycles and averages out
 * on C_avg. The swap happens while the loop is parked.
-xma xa gcg sa VDD sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.2 as=10.2 pd=72 ps=72 $ 35 um2 for offset
-xmb xb gcg sb VDD sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.2 as=10.2 pd=72 ps=72 $ 35 um2 for offset
+xma xa gcg sa rep sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.2 as=10.2 pd=72 ps=72 $ 35 um2 for offset
+xmb xb gcg sb rep sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.2 as=10.2 pd=72 ps=72 $ 35 um2 for offset
 
 * pair cascodes
-* One drain sits on the diode node and the other on the loop output, and the
-* difference gave +0.08 uA at tt and +0.23 uA at ff_hot that flows only while
-* the high side is on. The cascodes hold both drains at the same voltage.
-xca da cbias xa VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ small gate load on the bias
-xcb db cbias xb VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ same as xca
-xcbd cbias cbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow diode, about 0.35 V more drop than the pair
-xcbn cbias IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 1 uA for the cascode bias
-xnsa1 da IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 2 uA per side for speed
-xnsa2 da IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-xnsb1 db IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-xnsb2 db IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+* One drain sits on the diode node and the other on the loop output, and the difference gave an offset that flows
+* only while the high side is on. The cascodes hold both drains at the same voltage. Their gates sit on gcg, so
+* they follow SNS down by the 0.3 V that 10 mA in the small segment drops at ss_cold, and being lvt they leave
+* the pair the difference of the two thresholds across its drain. The pair and the cascodes share one well on
+* rep, which takes the body effect out of the pair's gate drive.
+xca da gcg xa rep sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt, gate drive about 0.2 V below the pair's
+xcb db gcg xb rep sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ same as xca
+xnsa1 da IBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 2 uA per side for speed
+xnsa2 da IBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnsb1 db IBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnsb2 db IBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 
 * source switches
 xswa1 sa chb rep VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ wide, 2 uA drops about 1 mV
@@ -168,28 +169,44 @@ xswb1 sb chb SNS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.6 
 xswb2 sb ch rep VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ wide, 2 uA drops about 1 mV
 
 * drain switches, no DC current
-xdwa1n da ch d1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, carries only the loop signal
-xdwa1p da chb d1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes d1 near VDD
+xdwa1n da ch d1p VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, carries only the loop signal
+xdwa1p da chb d1p VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes d1 near VDD
 xdwa2n da chb gcg VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small
 xdwa2p da ch gcg VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small
 xdwb1n db ch gcg VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small
 xdwb1p db chb gcg VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small
-xdwb2n db chb d1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small
-xdwb2p db ch d1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes d1 near VDD
+xdwb2n db chb d1p VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small
+xdwb2p db ch d1p VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes d1 near VDD
 
-xcc d1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ dominant pole, 150 fF, twice the first value for the pole the cascodes add
+xcc d1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole, 210 fF for 53 degrees at 10 mA and ff_hot
+* loop hold
+* While the high side is off, the loop output is cut from d1 and m3 from SNS, so each pulse starts with d1 where
+* the last one ended. Slewing d1 from the parked level on 2 uA lost the first 30 to 50 ns of every pulse.
+* d1p waits on gcg, the pair's own level.
+xhn d1p act d1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, little charge into xcc
+xhp d1p actb d1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes d1 near VDD
+xwn d1p actb gcg VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks d1p on gcg
+xwp d1p act gcg VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks d1p on gcg
+xm3s m3s actb SNS VDD sky130_fd_pr__pfet_01v8 w=32 l=0.18 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ m3 source switch, wide, so 44 uA drops about 10 mV at ss_cold
 xpd1o d1 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, turns m3 off in power-down
 
-* output device and steering
-xm3 outp m3g SNS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=10.6 ps=10.6 $ not lvt, which cannot be turned off at ff_hot; short L keeps d1 above the sinks at ss_cold
-xst1 VSNS actb outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode switch into the averager
-xst2 VSS act outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dumps the idle current
+* output device and mirrors
+* m3 feeds an NMOS mirror and a PMOS mirror from VDD, because SNS falls to within 0.1 V of VSNS at ss_cold with
+* 10 mA in the small segment, where m3 could not pass its current into VSNS directly. The PMOS mirror feeds VSNS
+* all the time: m3 is off between pulses, and the mirrors' tail after a pulse is part of its charge.
+xm3 outn m3g m3s m3s sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ own well on m3s and wide, so d1 stays above the sinks at 40 uA at ss_cold
+xmn1c outn outn outq VSS sky130_fd_pr__nfet_03v3_nvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ same native device as xmn2c, so both mirror drains sit at outq
+xmn1 outq outn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ lvt input leaves m3 0.5 V at ss_cold
+xmn2 outm1 outn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ mirror output
+xmn2c outm2 outn outm1 VSS sky130_fd_pr__nfet_03v3_nvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ native cascode holds the mirror's drains within 0.15 V, L within the model's bins
+xmp1 outm2 outm2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ lvt diode
+xmp2 VSNS outm2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ output into the averager
 
-* bias removal, four units steered with the output
-xnk1 skn IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-xnk2 skn IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-xnk3 skn IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-xnk4 skn IBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+* bias removal, four units steered with the sense window
+xnk1 skn IBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnk2 skn IBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnk3 skn IBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnk4 skn IBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xsk1 VSNS act skn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode switch
 xsk2 VDD actb skn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the sink in saturation while idle
 
@@ -222,35 +239,35 @@ xpjp vpre PD VSNS VDD sky130_fd_pr__pfet_01v8 w=16 l=0.18 ad=4.64 as=4.64 pd=32.
 * split sampling capacitor
 * C_s is built as 8 units reset to VDD and 17 units reset to VSS. Joined at the
 * share, they hold 8/25 of VDD (0.32 VDD) with no divider or buffer.
-xcsa1 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
-xcsa2 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
-xcsa3 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
-xcsa4 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
-xcsa5 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
-xcsa6 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
-xcsa7 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
-xcsa8 csa VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, 227 fF, reset to VDD
-xcsb1 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb2 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb3 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb4 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb5 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb6 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb7 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb8 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb9 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb10 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb11 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb12 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb13 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb14 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb15 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb16 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
-xcsb17 csb VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ C_s unit, reset to VSS
+xcsa1 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
+xcsa2 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
+xcsa3 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
+xcsa4 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
+xcsa5 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
+xcsa6 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
+xcsa7 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
+xcsa8 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
+xcsb1 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb2 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb3 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb4 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb5 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb6 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb7 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb8 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb9 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb10 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb11 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb12 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb13 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb14 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb15 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb16 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsb17 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
 
 * reset switches
-xrsa csa rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.18 for leakage, 5 ns with 2.2 pF
-xrsb csb rstd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ns with 4.6 pF
+xrsa csa rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.18 for leakage, 5 ns with 1.6 pF
+xrsb csb rstd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ns with 3.3 pF
 
 * discharge in power-down
 * Both halves go to VSS, so the lvt share switches see no voltage and do not
@@ -268,17 +285,21 @@ xsbp csb shrb VSNS VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 ad=4.64 as=4.64 pd
 cwsns SNS VSS 15f
 cwrep rep VSS 15f
 cwd1 d1 VSS 5f
+cwd1p d1p VSS 3f
+cwm3s m3s VSS 3f
 cwg gcg VSS 5f
 cwsa sa VSS 5f
 cwsb sb VSS 5f
 cwda da VSS 3f
 cwxa xa VSS 2f
 cwxb xb VSS 2f
-cwcbi cbias VSS 5f
 cwdb db VSS 3f
 cwch ch VSS 5f
 cwchb chb VSS 5f
-cwout outp VSS 5f
+cwoutn outn VSS 5f
+cwoutm outm2 VSS 5f
+cwoutm1 outm1 VSS 2f
+cwoutq outq VSS 2f
 cwsk skn VSS 5f
 cwvs VSNS VSS 10f
 cwvp vpre VSS 5f

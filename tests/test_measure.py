@@ -518,3 +518,65 @@ def test_ramp_widths_ignore_a_saved_point_that_holds_the_reset(tmp_path):
     by_code = measure.ramp_widths_by_code(read_table(write(tmp_path / "r.txt", table)), VDD, 1.145)
     assert by_code[100][0] == pytest.approx(widths[0] - 2e-9, abs=0.05e-9)
     assert by_code[101][0] - by_code[100][0] == pytest.approx(measure.LSB_S, abs=0.05e-9)
+
+
+SHARE = 0.1957
+
+
+def filtered_table(energies, request_at):
+    """A run at N_ch = 1 from code 10 whose cycle k draws energies[k - 1] between rising CLK edges k - 1 and k."""
+    cycles = len(energies) + 1
+    time = np.linspace(0, cycles * PERIOD, cycles * 1000 + 1)
+    edges = np.arange(cycles) * PERIOD + EDGE / 2
+    drawn = np.concatenate([[0.0], np.cumsum(energies)])
+    request = square(time, [request_at], [time[-1] - request_at - 2 * EDGE])
+    return {"time": time, "clk": clock(time, cycles), "v(xdut.req)": request, "ein": np.interp(time, edges, drawn),
+            "i(vil)": 1e-3 + 100 * time, "v(vc)": 1e4 * time, **code_lines(time, [10 + index for index in range(cycles)])}
+
+
+def test_filtered_crossover_settles_on_a_constant_power(tmp_path):
+    read = read_table(write(tmp_path / "x.txt", filtered_table([1.2e-9] * 60, 59e-6 + 6e-9)))
+    power, edge, code, _, _ = measure.filtered_crossover(read, VDD, SHARE)
+    assert power == pytest.approx(1.2e-3, rel=1e-4)
+    assert edge == pytest.approx(59e-6 + EDGE / 2, abs=1e-12)
+    assert code == 69
+
+
+@pytest.mark.parametrize("delay", [6e-9, 0.9e-6])
+def test_filtered_crossover_reads_a_step_at_the_deciding_edge(tmp_path, delay):
+    # 2 mW from the cycle that ends at edge 21, so edge 23 holds three shares of it
+    energies = [0.0] * 20 + [2e-9] * 10
+    read = read_table(write(tmp_path / "x.txt", filtered_table(energies, 23e-6 + delay)))
+    power, edge, code, _, _ = measure.filtered_crossover(read, VDD, SHARE)
+    assert power == pytest.approx(2e-3 * (1 - (1 - SHARE) ** 3), rel=1e-4)
+    assert edge == pytest.approx(23e-6 + EDGE / 2, abs=1e-12)
+    assert code == 33
+
+
+def test_main_crossover_filtered_prints_the_state_at_the_edge(tmp_path, capsys):
+    energies = [0.0] * 20 + [2e-9] * 10
+    path = write(tmp_path / "x.txt", filtered_table(energies, 23e-6 + 6e-9))
+    status, figures = run_main(capsys, ["crossover_filtered", str(path), "--vdd", str(VDD), "--share", str(SHARE)])
+    assert status == 0
+    assert figures["pin_mw"] == pytest.approx(2 * (1 - (1 - SHARE) ** 3), rel=1e-4)
+    assert figures["flip_us"] == pytest.approx(23.0, abs=1e-3)
+    assert figures["flip_code"] == 33
+    # the inductor ramp's mean over 22 to 23 us, and 0.23 V against 33/256 of 1.8 V
+    assert figures["il_ma"] == pytest.approx(3.25, abs=1e-3)
+    assert figures["vc_share_pct"] == pytest.approx(100 * 0.23 / (33 / 256 * VDD), abs=0.01)
+
+
+def test_filtered_crossover_fails_without_a_request_or_a_column(tmp_path, capsys):
+    table = filtered_table([1e-9] * 30, 23e-6)
+    silent = write(tmp_path / "silent.txt", {**table, "v(xdut.req)": np.zeros_like(table["time"])})
+    with pytest.raises(WaveError):
+        measure.filtered_crossover(read_table(silent), VDD, SHARE)
+    assert run_main(capsys, ["crossover_filtered", str(silent), "--vdd", str(VDD), "--share", str(SHARE)])[0] == 1
+    for name in ("ein", "code5", "v(vc)"):
+        path = write(tmp_path / "missing.txt", {key: value for key, value in table.items() if key != name})
+        assert run_main(capsys, ["crossover_filtered", str(path), "--vdd", str(VDD), "--share", str(SHARE)])[0] == 1
+    path = write(tmp_path / "whole.txt", table)
+    assert run_main(capsys, ["crossover_filtered", str(path), "--vdd", str(VDD)])[0] == 1
+    early = write(tmp_path / "early.txt", filtered_table([1e-9] * 30, 0.3e-6))
+    with pytest.raises(WaveError):
+        measure.filtered_crossover(read_table(early), VDD, SHARE)
