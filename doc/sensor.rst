@@ -125,7 +125,15 @@ the whole charger from an empty reservoir (bench crossover_nch1), read at the
 rising CLK edge at which the comparator decides, through the averager's own
 share per cycle.
 
-CROSSOVER_TABLE
+| Corner | Code 80 | Code 128, five samples | Code 230 | N_ch = 1 (code, mean inductor current) |
+|---|---|---|---|---|
+| tt | 1.251 | 1.215 to 1.323 | 1.196 | 1.294 (29, 9.4 mA) |
+| ss_cold | 1.281 | 1.279 to 1.378 | 1.296 | 1.409 (31, 9.4 mA) |
+| ss_hot | 1.449 | 1.429 to 1.527 | 1.418 | 1.475 (35, 8.8 mA) |
+| ff_hot | 1.009 | 0.996 to 1.094 | 0.932 | 1.088 (26, 8.7 mA) |
+
+By hand with the sign-off command on commit f0a0744. The limit is 1.0 to
+1.5 mW.
 
 Stability. The loop is opened between d1 and the gate of m3 with 1 MH and
 1 F, with the high side held on. The stability bench sets three SW drops
@@ -140,8 +148,8 @@ at VREF (drop about 0.2 V at tt and 0.3 V at ss_cold).
 | ss_hot | 86.7 | 65.2 | 61.6 | 64.2 (46.2 dB) |
 | ff_hot | no crossing | 66.9 | 56.3 | 53.4 (51.0 dB) |
 
-Phase margin in degrees, RUNNAME. At ff_hot and -3 uA the loop gain stays
-below unity.
+Phase margin in degrees, by hand with the sign-off command on commit f0a0744.
+At ff_hot and -3 uA the loop gain stays below unity.
 
 Comparator (own deck, not in the project). With INP ramped by 10 mV over
 20 cycles, OUT rises at 1.1451 V at tt, ss_cold and ff_hot (one cycle
