@@ -29,7 +29,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .ctrlpower import OUTPUTS, cell_names, first_problem, kit_cells, logical_lines
+from .ctrlpower import OUTPUTS, cell_names, first_problem, kit_cells, logical_lines, run_deck
 from .measure import crossover_power
 from .waves import WaveError, parse_figures, read_table, require
 
@@ -360,21 +360,6 @@ def pin_power(held_w, leftout_w):
     return held_w + leftout_w
 
 
-def run_deck(path, log):
-    """Run one deck in its folder; returns its log text and CPU seconds. Any ngspice error fails."""
-    print(f"crossover: running {path.name}", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"crossover: {path.name} took {seconds:.0f} s of CPU", flush=True)
-    if result.returncode != 0:
-        raise WaveError(f"{path.name} ended with {result.returncode}, see {log}")
-    return text, seconds
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m divrise.crossover")
     parser.add_argument("deck", help="held-block crossover deck, e.g. benches/crossover.sp")
@@ -417,14 +402,14 @@ def main(argv=None):
         # run the held blocks through the crossover
         deck = work / "crossover_held.sp"
         deck.write_text(held_text)
-        text, seconds_held = run_deck(deck, work / "crossover_held.log")
+        text, seconds_held = run_deck(deck, work / "crossover_held.log", "crossover")
         held_w, flip, vdd_held_w = held_figures(text, read_table(work / "crossover.txt"), vdd, arguments.window)
 
         # run the left-out loads at the held code
         deck = work / "crossover_leftout.sp"
         deck.write_text(leftout_deck(header, kit, netlist, charger_text, held_text, BOARD.read_text(), code, lock,
                                      arguments.step, arguments.start, arguments.end))
-        text, seconds_leftout = run_deck(deck, work / "crossover_leftout.log")
+        text, seconds_leftout = run_deck(deck, work / "crossover_leftout.log", "crossover")
         parts, width, drift = leftout_figures(text, code)
     except (WaveError, OSError, ValueError) as error:
         print(f"Error: {error}")

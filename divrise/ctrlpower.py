@@ -209,16 +209,16 @@ def describe(mismatch):
     return " ".join(parts)
 
 
-def run_deck(path, log):
-    """Run one deck in its folder; any ngspice error fails."""
-    print(f"ctrlpower: running {path.name}", flush=True)
+def run_deck(path, log, bench="ctrlpower"):
+    """Run one deck in its folder; returns its log text and CPU seconds. Any ngspice error fails."""
+    print(f"{bench}: running {path.name}", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = result.stdout + result.stderr
     log.write_text(text)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"ctrlpower: {path.name} took {seconds:.0f} s of CPU", flush=True)
+    print(f"{bench}: {path.name} took {seconds:.0f} s of CPU", flush=True)
     if result.returncode != 0:
         raise WaveError(f"{path.name} ended with {result.returncode}, see {log}")
     problem = first_problem(text)

@@ -210,7 +210,7 @@ def bench(tmp_path, monkeypatch):
     logs = {"crossover_held.sp": ((CASES / "crossover_held.log").read_text(), 140.4),
             "crossover_leftout.sp": (leftout_log(), 33.2)}
 
-    def run(path, log):
+    def run(path, log, bench):
         if path.name == "crossover_held.sp":
             crossover_table(tmp_path / "crossover.txt", 1.25e-3, 30e-6)
         return logs[path.name]
