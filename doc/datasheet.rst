@@ -159,7 +159,8 @@ The table of rows not met gives each miss with its reason as the pending list st
 
 - The N_ch = 64 window and the staircase settle of both windows depend on the ramp reference's loop having settled
   when the window's preset takes the DPWM level. At ss_cold it has not, so the big segment can join before the
-  N_ch = 64 window.
+  N_ch = 64 window. The sensor's output mirrors draw about 15 uW more from VDD, which puts the N_ch = 64 window
+  at ss_hot just under 70 %.
 - With mismatch the crossover at code 128 reaches just above its window at ss_hot and just below it at ff_hot.
   The MIM corner moves C_s, and with it the crossover, by about 11 % each way, and the sensor reads a few per cent
   high at ff_hot (sensor notes).

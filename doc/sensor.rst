@@ -171,6 +171,9 @@ Known problems and open points
   the charge a cycle at the crossover. The gain error of the PMOS mirror, 1.6 % low at ss_cold and 0.9 %
   high at ff_hot at VSNS = VREF, comes from its output sitting at VSNS and its
   diode at VDD less one gate drive; there is no room for a cascode at 1.62 V.
+- The output mirrors draw the sense current from VDD twice, while m3's own
+  current goes to VSS, so the sensor draws about 15 uW more from VDD in the
+  N_ch = 64 window, which costs that window 1 to 3 points (README).
 - The sense FET belongs to the stage and is still one W = 1 um finger, with
   1.25 % sigma in resistance at tt and 1.81 % at ss_cold. That spread scales
   Pc directly, and through the 6 uA pedestal it is also most of what is left
