@@ -53,57 +53,59 @@ The code rises by exactly one after N_ch complete cycles. Once the input power s
 
 Every charger bench simulates the drawn stage from its extraction, with the parallel fingers merged (`scripts/merge_fingers.py`), and every other block from its schematic. The DPWM and its ramp reference hold no latch (99 and 112 MOS devices, `doc/dpwm.rst`); the controller sequences the ramp reference and drives the DPWM's select lines. The window benches clamp the reservoir on a tracking target that follows SEG through the segment decision, with each corner's tank resistance from the stage-alone calibration bench `tankcal`, run by hand (no row uses it, so `signoff run` leaves it out).
 
-Figures come from the CI run of commit c9d0612 (`.ci/run` in a fresh clone with an empty HOME, 8 cores), which took 4050 s and ended SIGNOFF OPEN for the charger, with its four planted faults caught, and SIGNOFF PASS for the stage. A range is the spread over five mismatch samples. The DNL bench's project rows (duty errors, code-246 margin) are judged over tt's samples; the other corners' figures are printed for reference. The generated tables of the datasheet (`doc/results.rst`) give every row of that run.
+Figures come from the CI run of commit f0a0744 (`.ci/run` in a fresh clone with an empty HOME, 8 cores), which took 5092 s and ended SIGNOFF OPEN for the charger, with its four planted faults caught, and SIGNOFF PASS for the stage. A range is the spread over five mismatch samples. The DNL bench's project rows (duty errors, code-246 margin) are judged over tt's samples; the other corners' figures are printed for reference. The generated tables of the datasheet (`doc/results.rst`) still give every row of the CI run of c9d0612; the crossover rows now count the whole VDD pin but for the controller's own cells.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| N_ch = 16 window efficiency (%) | at least 85 | 92.60 | 91.30 | 91.23 | 93.28 |
-| N_ch = 16 window shift, one step later (points) | at most 0.3 | 0.016 | 0.848 | 0.018 | 0.055 |
+| N_ch = 16 window efficiency (%) | at least 85 | 92.21 | 91.02 | 90.84 | 92.90 |
+| N_ch = 16 window shift, one step later (points) | at most 0.3 | 0.019 | 0.807 | 0.013 | 0.067 |
 | SEG when the N_ch = 16 window opens (V) | at least 0.9 | 1.80 | 1.62 | 1.62 | 1.98 |
-| Staircase settle over the N_ch = 16 window (%) | within 5 | +5.8 | -14.0 | -2.5 | +60.7 |
+| Staircase settle over the N_ch = 16 window (%) | within 5 | +6.0 | -13.0 | -2.1 | +62.4 |
 | Codes 127 to 129 without exactly 16 pulses (win16) | 0 | 0 | 0 | 0 | 0 |
-| N_ch = 64 window efficiency (%) | at least 70 | 76.59 | 43.75 | 70.87 | 77.44 |
-| N_ch = 64 window shift, one step later (points) | at most 0.3 | 1.30 | 32.8 | 2.46 | 0.86 |
-| Staircase settle over the N_ch = 64 window (%) | within 5 | -11.4 | -80.5 | -22.7 | -5.4 |
+| N_ch = 64 window efficiency (%) | at least 70 | 73.39 | 41.69 | 69.91 | 76.48 |
+| N_ch = 64 window shift, one step later (points) | at most 0.3 | 5.53 | 34.00 | 2.20 | 0.55 |
+| Staircase settle over the N_ch = 64 window (%) | within 5 | -19.2 | -81.5 | -22.2 | -3.4 |
 | Highest SEG up to the N_ch = 64 window's end (V) | at most 0.9 | 0.00 | 1.64 | 0.00 | 0.00 |
-| Whole charge at N_ch = 1: reservoir at DONE, share of 246/256 VDD (%) | at least 80 | 81.06 | | | |
-| Whole charge: codes without exactly one pulse; DONE cycle less 236 | 0; 0 | 0; 0 | | | |
-| Whole charge: code steps whose width does not rise | 0 | 2 (codes 160 and 246) | | | |
-| Whole charge: low-side gate, high-side gate at the end (V) | at most 0.3; at least 1.5 | 0.00; 1.80 | | | |
-| Full charge at N_ch = 16, model (%) | at least 85 | 92.37 | 92.07 | 90.80 | 92.54 |
-| Model's N_ch = 16 window against the transistors' at tt (points) | within 2 | 0.011 (92.61 against 92.60) | | | |
-| Crossover input power at code 128, five samples (mW) | 1.0 to 1.5 | 1.256 to 1.299 | 1.319 to 1.358 | 1.432 to 1.475 | 1.060 to 1.108 |
-| Crossover input power at code 80 (mW) | 1.0 to 1.5 | 1.306 | 1.388 | 1.510 | 1.090 |
-| Crossover input power at code 230 (mW) | 1.0 to 1.5 | 1.211 | 1.314 | 1.392 | 1.047 |
+| Whole charge at N_ch = 1: reservoir at DONE, share of 246/256 VDD (%) | at least 80 | 81.13 |  |  |  |
+| Whole charge: codes without exactly one pulse; DONE cycle less 236 | 0; 0 | 0; 0 |  |  |  |
+| Whole charge: code steps whose width does not rise | 0 | 1 |  |  |  |
+| Whole charge: low-side gate, high-side gate at the end (V) | at most 0.3; at least 1.5 | -0.00; 1.80 |  |  |  |
+| Full charge at N_ch = 16, model (%) | at least 85 | 92.04 | 91.80 | 90.61 | 92.14 |
+| Model's N_ch = 16 window against the transistors' at tt (points) | within 2 | 0.063 (92.14 against 92.21) | | | |
+| Crossover input power at code 128, five samples (mW) | 1.0 to 1.5 | 1.215 to 1.323 | 1.279 to 1.378 | 1.429 to 1.527 | 0.996 to 1.094 |
+| Crossover input power at code 80 (mW) | 1.0 to 1.5 | 1.251 | 1.281 | 1.449 | 1.009 |
+| Crossover input power at code 230 (mW) | 1.0 to 1.5 | 1.196 | 1.296 | 1.418 | 0.932 |
+| Crossover input power at N_ch = 1 from an empty reservoir (mW) | 1.0 to 1.5 | 1.294 | 1.409 | 1.475 | 1.088 |
 | DPWM DNL, codes 10 to 246, five samples (LSB) | at most 0.5 | 0.143 to 0.421 | 0.089 to 0.290 | 0.119 to 0.469 | 0.445 to 0.613 |
-| DNL bench: stray pulses; missing codes | 0; 0 | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
-| Duty error at code 10, five samples (LSB) | within 2 | -1.28 to +0.05 | -0.02 to +1.46 | -0.69 to +0.41 | -1.28 to -0.28 |
-| Duty error at code 128, five samples (LSB) | within 2 | -1.95 to +0.67 | -0.72 to +1.99 | -1.43 to +1.15 | -2.17 to -0.02 |
-| Duty error at code 246, five samples (LSB) | within 2 | -2.42 to +1.73 | -2.41 to +2.04 | -2.68 to +0.52 | -1.34 to +1.80 |
-| Code-246 margin to the next edge, five samples (ns) | at least 25 | 25.8 to 42.0 | 20.3 to 37.8 | 26.1 to 38.6 | 27.2 to 39.5 |
+| DNL bench: stray pulses; missing codes | 0; 0 | 0; 0 |  |  |  |
+| Duty error at code 10, five samples (LSB) | within 2 | -1.28 to +0.05 |  |  |  |
+| Duty error at code 128, five samples (LSB) | within 2 | -1.95 to +0.67 |  |  |  |
+| Duty error at code 246, five samples (LSB) | within 2 | -2.42 to +1.73 |  |  |  |
+| Code-246 margin to the next edge, five samples (ns) | at least 25 | 25.8 to 42.0 |  |  |  |
 | Ramp cut for one cycle: edges without a pulse; stray pulses | 0; 0 | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
 | Clock stop: time the stage stays enabled (us) | 1.5 to 6 | 3.27 | 4.42 | 4.14 | 2.51 |
-| Clock stop: reservoir charge lost in 20 us (nC) | at most 200 | 56.3 | 75.5 | 71.2 | 43.3 |
-| Clock stop: both switches off after 6 us | gates off | met | met | met | met |
-| PD release to the first valid code-10 pulse (us) | at most 10 | 6.00 | 9.01 | 6.01 | 8.00 |
-| Re-release after a PD cut at code 200 to the first settled pulse (us) | at most 10 | 8.00 | 12.01 | 12.01 | 12.00 |
-| Power-down current, CLK running, reservoir empty; full (uA) | at most 2 | | | | 0.36; 0.26 |
-| Control power, VDD pin, ten cycles from 8.5 us (uW) | at most 160 | 72.85 | | | |
-| Synthesised controller's output edges off the RTL's | 0 | 0 | | | |
+| Clock stop: reservoir charge lost in 20 us (nC) | at most 200 | 56.3 | 75.5 | 71.2 | 43.1 |
+| Clock stop: high-side gate at least; low-side gate at most, after 6 us (V) | 1.5; 0.3 | 1.80; 0.00 | 1.62; 0.00 | 1.62; 0.00 | 1.98; 0.00 |
+| PD release to the first valid code-10 pulse (us) | at most 10 | 6.00 | 7.01 | 6.01 | 8.00 |
+| Re-release after a PD cut at code 200 to the first settled pulse (us) | at most 10 | 7.00 | 12.01 | 12.01 | 12.00 |
+| Power-down current, CLK running, reservoir empty and full (uA) | at most 2 |  |  |  | 0.27 to 0.37 |
+| Control power, VDD pin, ten cycles from 8.5 us (uW) | at most 160 | 91.49 |  |  |  |
+| Synthesised controller's output edges off the RTL's | 0 | 0 |  |  |  |
 | Bias start-up (us) | at most 5 | 0.51 | 0.56 | 0.56 | 0.47 |
 | Both switches on together (ns) | 0 | 0 | 0 | 0 | 0 |
 | Ramp reference loop, margin from a step (degrees) | at least 45 | 88 | no step above the noise | no step above the noise | not read (no sensor crossing) |
-| Sensor loop at its three bias points (degrees) | at least 45 | 92, 65, 57 | 84, 67, 62 | 85, 69, 65 | no crossing, 64, 55 |
-| Controller self-checking bench, failures (RTL with the model) | 0 | 0 | | | |
-| Controller outputs unknown after reset | 0 | 0 | | | |
-| Controller layout: routing, DRC and antenna violations; worst slack (ns) | 0; at least 0 | 0; 0.121 | | | |
-| Stage alone, extracted, N_ch = 16 window (%) | at least 85 | 96.07 | 95.73 | 95.51 | 96.16 |
+| Sensor loop at its three bias points (degrees) | at least 45 | 94, 64, 59 | 82, 69, 65 | 87, 65, 62 | no crossing, 67, 56 |
+| Sensor loop with 10 mA in the small segment (degrees) | at least 45 | 57.3 | 88.9 | 64.2 | 53.4 |
+| Controller self-checking bench, failures (RTL with the model) | 0 | 0 |  |  |  |
+| Controller outputs unknown after reset | 0 | 0 |  |  |  |
+| Controller layout: routing, DRC and antenna violations; worst slack (ns) | 0; at least 0 | 0.000; 0.121 |  |  |  |
+| Stage alone, extracted, N_ch = 16 window (%) | at least 85 |  |  |  |  |
 
-Rows that miss stand in `signoff/pending` with these figures and their causes where found (Design failures, `doc/failures.rst`). The control power is now taken in two runs, so it reads 72.85 uW where the one-run bench read 68.9 uW with the synthesised controller mis-sequenced by a tolerance artifact of the kit's flip-flops.
+Rows that miss stand in `signoff/pending` with these figures and their causes where found (Design failures, `doc/failures.rst`). The sensor loop at 10 mA in the small segment, the current that N_ch = 1 reaches before the crossover, is judged by its own row (bench sensor10), since the stability bench's run at ff_hot gives no value while its lowest bias point has no unity-gain crossing.
 
 ### Simulation cost
 
-The CI run of c9d0612 took 4050 s on 8 cores, against the 30-minute aim and the 45-minute bound, and its simulation runs summed to about 500 CPU-minutes, one ngspice thread each, against the 240 that would let a 2-core machine land (`ci_time` in `signoff/pending`). The charger's configuration took 3733 s for its rows and 200 s for its four planted faults, and the stage's, run beside it, 101 s for its rows. The minutes below are from the start and end times of the run folders, since report.json gives each check's wall time only.
+The CI run of f0a0744 took 5092 s on 8 cores, against the 30-minute aim and the 45-minute bound (`ci_time` in `signoff/pending`). It added the N_ch = 1 crossover bench (four 50 us whole-charger runs) and the crossover benches' second deck to the runs of the CI run of c9d0612, which took 4050 s and summed to about 500 CPU-minutes, one ngspice thread each, against the 240 that would let a 2-core machine land. The table below is that earlier run's, from the start and end times of its run folders, since report.json gives each check's wall time only.
 
 | Bench | Runs | CPU-minutes | Longest run (minutes) |
 |---|---|---|---|
