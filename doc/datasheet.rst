@@ -159,18 +159,14 @@ The table of rows not met gives each miss with its reason as the pending list st
 
 - The N_ch = 64 window and the staircase settle of both windows depend on the ramp reference's loop having settled
   when the window's preset takes the DPWM level. At ss_cold it has not, so the big segment can join before the
-  N_ch = 64 window. The sensor's output mirrors draw about 15 uW more from VDD, which puts the N_ch = 64 window
-  at ss_hot just under 70 %.
-- With mismatch the crossover at code 128 reaches just above its window at ss_hot and just below it at ff_hot.
-  The MIM corner moves C_s, and with it the crossover, by about 11 % each way, and the sensor reads a few per cent
-  high at ff_hot (sensor notes).
+  N_ch = 64 window.
 - The DPWM's steps from code 10 to 14 come out short at ff_hot, and the gain mismatch between the array's and the
   full-scale replica's sources spreads the duty error at the top codes over the samples.
 - The re-release after a PD cut settles more slowly at the corners other than tt, which is not analysed yet.
 - The stability bench cannot read the ramp reference's margin at the slow corners, where the loop is still settling
   when its step comes, and at ff_hot the sensor loop has no unity-gain crossing at its lowest bias point. With
   10 mA in the small segment, the current that N_ch = 1 reaches before the crossover, the sensor loop has 53 to
-  89 degrees over the corners (row sensor_margin_10ma, met).
+  88 degrees over the corners (row sensor_margin_10ma, met).
 - In the whole charge, the kit latch that holds the stage's enable dropped its output at two falling CLK edges with
   its inputs steady, and cut two pulses.
 - The sign-off takes longer than its 30-minute aim and its 45-minute bound.

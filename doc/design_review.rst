@@ -201,5 +201,5 @@ the sign-off run named in the README, the others from the hand runs that ``doc/d
    * - R25
      - The crossover benches left out about 50 uW of VDD power.
      - Reads the crossover low
-     - A second deck runs the left-out blocks and adds their VDD power.
+     - A second deck adds the left-out VDD power; a poly leak carries a third of the threshold, offsetting the MIM corner.
      - ``crossover``, ``crossover_code80``, ``crossover_code230``

@@ -224,8 +224,12 @@ Stage enable fell for one cycle in the whole charge (open)
 
 Crossover far above 1.5 mW at N_ch = 1
    Cause: three faults of the sensor. (1) The pair's cascodes took their gate bias from VDD, so the pair left saturation once SNS fell about 0.2 V, and m3 passed its current straight into VSNS, which left it no headroom at ss_cold, where 10 mA in the small segment brings SNS within 0.1 V of VSNS. The loop then had about 33 degrees and 26 dB at 10 mA at tt (the stability bench's new 10 mA point, signoff sim on the earlier sensor) and no gain above unity at ss_cold. (2) Between pulses the loop idled m3 at 1 uA, and each pulse had to slew d1 back on the pair's 2 uA, so the first 30 to 50 ns of every pulse were not sensed. A sensor-alone deck by hand (the small high side and the sense FET at a constant current, VSNS held at VREF) read 0.58 to 0.74 of the ideal charge for 130 ns pulses against 0.88 to 0.95 for 600 ns at tt. (3) The share at the rising CLK edge split the first tens of ns of every pulse with C_s. At N_ch = 1 the crossover comes at codes near 30, with 113 to 180 ns pulses, so it read far low: the new N_ch = 1 bench read 1.74, 3.19, 2.60 and 1.53 mW at tt, ss_cold, ss_hot and ff_hot on the earlier sensor (signoff sim by hand, 80 us runs).
-   Fix: cascodes in lvt with their gates on gcg, the pair's well on rep, m3 24 um wide in its own well, an NMOS and a PMOS mirror from m3 to VSNS with native cascodes in the NMOS mirror, the loop held between pulses (m3's source switch, d1 cut from the pair), and the share after each pulse, so the comparator reads V_r + Q/C_s. C_s was resized for the new law (25 units of 9.7 um instead of 10.5 um). By hand with signoff sim on the sensor before its last two changes (NMOS mirror cascodes, C_s from 9.4 to 9.7 um), the N_ch = 1 crossover read 1.366 mW at tt and 1.469 mW at ss_cold, the sensor-alone deck 0.99 to 1.03 of the ideal charge from 130 to 600 ns and 2 to 10 mA at tt, and the sensor loop 53 to 104 degrees at 10 mA at the four corners (gain 9 dB at ss_cold, 45 to 51 dB elsewhere). Attempts that were not kept: an lvt input pair (negative margin at ss_cold at low current), a standing 2 uA in the PMOS mirror (more offset at ff_hot), the PMOS mirror at L = 8 um (0.7 % less gain error, not worth its capacitance), m3's well on VDD (no gain at 10 mA at ss_cold) and m3 switched at its drain instead of its source (no change). The figures of the sign-off run are in the README. Open: the repaired sensor reads a few per cent high at ff_hot (m3 carries about 0.25 uA over its 4 uA pedestal with no sense current, and the PMOS mirror gains 3 % more at that current), and its output mirrors widen the spread over mismatch samples to about 0.1 mW, so code 128 at ff_hot sample 1 (0.996 mW) and code 230 at ff_hot (0.932 mW), which met their rows with the earlier sensor, now miss, as does code 128 at ss_hot sample 4 (1.527 mW). The output mirrors also draw the sense current from VDD twice, about 15 uW in the N_ch = 64 window, which took 1 to 3 points off that window at every corner and 69.91 % at ss_hot in the CI run of f0a0744, under its 70 % row; a PMOS mirror whose diode side carries a quarter of the current would save most of it. A PMOS mirror of standard threshold, tried by hand on static operating points, cut the ff_hot mirror error at 4 uA from 3.2 % to 1.0 % but left the native cascode of the NMOS mirror without headroom at ss_cold (mirror gain 0.951 at 26 uA), so it is not in the design.
+   Fix: cascodes in lvt with their gates on gcg, the pair's well on rep, m3 24 um wide in its own well, an NMOS and a PMOS mirror from m3 to VSNS with native cascodes in the NMOS mirror, the loop held between pulses (m3's source switch, d1 cut from the pair), and the share after each pulse, so the comparator reads V_r + Q/C_s. C_s was resized for the new law (25 units of 9.7 um instead of 10.5 um). By hand with signoff sim on the sensor before its last two changes (NMOS mirror cascodes, C_s from 9.4 to 9.7 um), the N_ch = 1 crossover read 1.366 mW at tt and 1.469 mW at ss_cold, the sensor-alone deck 0.99 to 1.03 of the ideal charge from 130 to 600 ns and 2 to 10 mA at tt, and the sensor loop 53 to 104 degrees at 10 mA at the four corners (gain 9 dB at ss_cold, 45 to 51 dB elsewhere). Attempts that were not kept: an lvt input pair (negative margin at ss_cold at low current), a standing 2 uA in the PMOS mirror (more offset at ff_hot), the PMOS mirror at L = 8 um (0.7 % less gain error, not worth its capacitance), m3's well on VDD (no gain at 10 mA at ss_cold) and m3 switched at its drain instead of its source (no change). The figures of the sign-off run are in the README. It left the crossover with mismatch at the window's edges (code 128 at ss_hot sample 4, 1.527 mW, and at ff_hot sample 1, 0.996 mW; code 230 at ff_hot, 0.932 mW) and the N_ch = 64 window at ss_hot at 69.91 % (CI run of f0a0744); see the entry on the crossover at the window's edges.
 
 Crossover benches left out part of the VDD pin
    Cause: the crossover benches hold the stage, sensor, comparator, latch and bias alone, so the VDD power of the DPWM, the ramp reference, the clock monitor and the kit cells around the controller, 43 to 55 uW over the corners, was not in the input power. Counted, code 128 read 1.515 mW and code 80 1.558 mW at ss_hot on the earlier sensor (signoff sim by hand).
    Fix: each crossover bench runs a second deck with the left-out blocks at the same corner, sample and code, and adds their VDD power (divrise/crossover.py). The controller's own cells, about 2 uW at tt, are still not counted.
+
+Crossover at the window's edges with mismatch
+   Cause: Pc followed C_s alone, and the configuration's corners pair the MIM corner with the process corner, so a C_s unit was 14 % high at ss and 13 % low at ff_hot (a deck of one unit alone, by hand with signoff sim). The sensor also reads high at ff_hot: with VSNS held at VREF it puts about 0.24 uA onto C_avg with no sense current, against 0.07 to 0.12 uA at the other corners (a sensor-alone deck by hand). The lvt output mirrors (1:1, units of 32 and 128 um2, whose threshold spread per area is 1.6 and 1.9 times the standard devices') widened the samples' spread, and drew m3's current from VDD twice. In the CI run of f0a0744 code 128 read 1.429 to 1.527 mW at ss_hot and 0.996 to 1.094 mW at ff_hot over five samples, and code 230 0.932 mW at ff_hot.
+   Fix: a leak of high-resistance poly, 1.21 Mohm from VSNS to VSS, takes a third of the threshold current and C_s the rest (25 units of 8.01 um). The leak's current at VREF is 8 % low at ss_cold, 14 % low at ss_hot and 12 % high at ff_hot, opposite to C_s, so Pc moves less over the corners. The NMOS mirror now divides by four (lvt units of 64 um2) and the PMOS mirror multiplies by four (standard threshold, units of 128 um2), so VDD carries m3's current 1.25 times. Three attempts, by hand with signoff sim: (1) the leak sized for the old threshold with lvt mirrors of 1:4 in units of 16 and 64 um2: code 128 read 0.985 to 1.169 mW at ff_hot and 1.251 to 1.392 at ss_hot, and the N_ch = 64 window 70.75 % at ss_hot; (2) the PMOS mirror in standard threshold with units of 128 um2 and the NMOS units at 32 um2: 1.024 to 1.376 mW over every corner and sample at code 128; (3) the NMOS units at 64 um2 and Pc 3 % higher, to sit between the band's edges: code 128 reads 1.208 to 1.319, 1.242 to 1.375, 1.285 to 1.359 and 1.058 to 1.169 mW at tt, ss_cold, ss_hot and ff_hot, code 80 1.149 to 1.324, code 230 1.156 to 1.368 and N_ch = 1 1.151 to 1.351 mW over the corners, and the sensor loop at 10 mA 53 to 88 degrees. The standard-threshold PMOS mirror at full current had left the NMOS mirror's cascode without headroom at ss_cold (previous entry); at a quarter of the current the sensor-alone deck reads N_s = 243.4 at 10 mA at ss_cold against 244.6 with the lvt mirror. The crossover benches read the flip at whole cycles, about 0.03 mW apart at the held codes and 0.1 mW at N_ch = 1.

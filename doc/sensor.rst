@@ -34,12 +34,17 @@ body effect out of the pair's gate drive.
 
 m3 (24 um, in its own well) passes the sense current less the 2 uA of the
 SNS-side input device, which is the signal plus 4 uA. It feeds an lvt NMOS
-mirror and an lvt PMOS mirror from VDD, and the PMOS mirror feeds VSNS. The
-mirrors are needed because SNS falls to within 0.1 V of VSNS at ss_cold with
-10 mA in the small segment, where m3 could not pass its current into VSNS
-directly. Native cascodes (nfet_03v3_nvt) in both branches of the NMOS mirror
-hold its two drains at the same voltage. A sink of four unit devices removes
-the 4 uA from VSNS while the sense window (act) is high.
+mirror that divides by four and a PMOS mirror from VDD that multiplies by
+four, and the PMOS mirror feeds VSNS. The mirrors are needed because SNS falls
+to within 0.1 V of VSNS at ss_cold with 10 mA in the small segment, where m3
+could not pass its current into VSNS directly. Dividing and multiplying by
+four lets VDD carry m3's current 1.25 times instead of twice. The PMOS mirror
+is of standard threshold, whose threshold spread per area is about half the
+lvt's; at a quarter of the current its diode leaves the NMOS mirror's output
+cascode its headroom at ss_cold. Native cascodes (nfet_03v3_nvt) in both
+branches of the NMOS mirror hold its two drains at the same voltage. A sink of
+four unit devices removes the 4 uA from VSNS while the sense window (act) is
+high.
 
 While the high side is off, the loop is held: a switch opens m3's source, and
 d1, the loop's output on the compensation capacitor, is cut from the pair, so
@@ -66,18 +71,32 @@ C_s is split into 8 units that are reset to VDD and 17 units that are reset to
 VSS. Joined at the share, they hold 8/25 of VDD (V_r = 0.32 VDD) exactly,
 from a ratio of identical MIM units, so the sensor needs no V_r buffer.
 
-The comparator reads V_r plus Q/C_s, where Q is the charge of one cycle's
-pulse, so the crossover power is
+A leak of high-resistance poly, R_l = 1.21 Mohm (four segments 0.69 um wide
+and 639 um long), runs from VSNS to VSS. In the steady state each cycle's
+pulse charge Q leaves through C_s and R_l, and the comparator reads VSNS after
+the share, so the crossover power is
 
-  Pc = VDD * N_s * f * C_s * (VREF - 0.32 VDD)
+  Pc = VDD * N_s * (f * C_s * (VREF - 0.32 VDD) + VREF / R_l)
 
-with C_s = 4.85 pF (25 units of 9.7 um) and N_s = 239. The kit's W = 1 um
-PMOS carries 8 % less current per um than the 220 um device at tt, so the
-effective N_s is 239, not 220. C_avg (23.3 pF, 15 units of 27.7 um) sets only
-the time constant, (C_s + C_avg)/(C_s f) = 5.8 us. The term VDD (VREF - 0.32
-VDD) moves by less than 1 % over the supply range. The MIM corners move Pc
-by about 11 % (high at the ss corners and low at ff_hot), which is most of
-the crossover's spread over the corners.
+with C_s = 3.33 pF (25 units of 8.01 um) and N_s = 239. At tt, C_s takes
+1.89 uA and R_l 0.95 uA of the 2.84 uA threshold. The kit's W = 1 um PMOS
+carries 8 % less current per um than the 220 um device at tt, so the effective
+N_s is 239, not 220. C_avg (23.3 pF, 15 units of 27.7 um) sets only the time
+constant: the averager's share per cycle is 1 - (1 - C_s/(C_s + C_avg))
+exp(-T/(R_l C_avg)) = 0.156 at tt, a time constant of 5.9 us. The C_s term,
+VDD (VREF - 0.32 VDD), moves by less than 1 % over the supply range; the leak
+term follows VDD.
+
+The leak is there for the corners. The configuration's corners pair the MIM
+and resistor corners with the process corner (both high at ss, both low at
+ff_hot), and C_s and R_l move Pc in opposite directions: at the MIM corners a
+C_s unit is 14 % high at ss and 13 % low at ff_hot, and the leak's current at
+VREF is 8 % low at ss_cold, 14 % low at ss_hot and 12 % high at ff_hot (a deck
+of the two devices alone, by hand with the sign-off command). With the leak
+taking a third of the threshold current, Pc moves by about 9 % less at ss_hot
+and 14 % less at ff_hot than with C_s alone. Where the MIM and resistor
+corners are crossed, the leak moves Pc the same way as C_s and by about as
+much, so it neither helps nor harms there.
 
 Ports
 -----
@@ -127,13 +146,14 @@ share per cycle.
 
 | Corner | Code 80 | Code 128, five samples | Code 230 | N_ch = 1 (code, mean inductor current) |
 |---|---|---|---|---|
-| tt | 1.251 | 1.215 to 1.323 | 1.196 | 1.294 (29, 9.4 mA) |
-| ss_cold | 1.281 | 1.279 to 1.378 | 1.296 | 1.409 (31, 9.4 mA) |
-| ss_hot | 1.449 | 1.429 to 1.527 | 1.418 | 1.475 (35, 8.8 mA) |
-| ff_hot | 1.009 | 0.996 to 1.094 | 0.932 | 1.088 (26, 8.7 mA) |
+| tt | 1.245 | 1.208 to 1.319 | 1.310 | 1.340 (30, 9.7 mA) |
+| ss_cold | 1.315 | 1.242 to 1.375 | 1.326 | 1.351 (31, 9.4 mA) |
+| ss_hot | 1.324 | 1.285 to 1.359 | 1.368 | 1.333 (34, 8.5 mA) |
+| ff_hot | 1.149 | 1.058 to 1.169 | 1.156 | 1.151 (27, 9.2 mA) |
 
-By hand with the sign-off command on commit f0a0744. The limit is 1.0 to
-1.5 mW.
+By hand with the sign-off command on this revision of the sensor. The limit
+is 1.0 to 1.5 mW. The benches read the flip at whole cycles, about 0.03 mW
+apart at the held codes and about 0.1 mW at N_ch = 1.
 
 Stability. The loop is opened between d1 and the gate of m3 with 1 MH and
 1 F, with the high side held on. The stability bench sets three SW drops
@@ -143,13 +163,13 @@ at VREF (drop about 0.2 V at tt and 0.3 V at ss_cold).
 
 | Corner | Drop -16 mV | Drop 26 mV | Drop 90 mV | 10 mA (loop gain) |
 |---|---|---|---|---|
-| tt | 94.0 | 64.5 | 58.7 | 57.3 (50.6 dB) |
-| ss_cold | 82.2 | 68.6 | 65.0 | 88.9 (15.5 dB) |
-| ss_hot | 86.7 | 65.2 | 61.6 | 64.2 (46.2 dB) |
-| ff_hot | no crossing | 66.9 | 56.3 | 53.4 (51.0 dB) |
+| tt | 94.3 | 64.6 | 58.7 | 57.2 (50.7 dB) |
+| ss_cold | 82.3 | 68.7 | 65.1 | 88.2 (16.0 dB) |
+| ss_hot | 87.0 | 65.4 | 61.5 | 64.1 (46.4 dB) |
+| ff_hot | no crossing | 67.1 | 56.5 | 53.3 (51.0 dB) |
 
-Phase margin in degrees, by hand with the sign-off command on commit f0a0744.
-At ff_hot and -3 uA the loop gain stays below unity.
+Phase margin in degrees, by hand with the sign-off command on this revision
+of the sensor. At ff_hot and -3 uA the loop gain stays below unity.
 
 Comparator (own deck, not in the project). With INP ramped by 10 mV over
 20 cycles, OUT rises at 1.1451 V at tt, ss_cold and ff_hot (one cycle
@@ -160,26 +180,26 @@ latch decides 5 to 7 ns after the rising CLK edge.
 Known problems and open points
 ------------------------------
 
-- The crossover spreads from about 1.0 mW at ff_hot to about 1.5 mW at the ss
-  corners, so the rows sit at the window's edges there. Most of the spread is
-  the MIM corner (C_s about 11 % high at ss and low at ff_hot). The rest is
-  N_s, which the W = 1 um sense FET carries to about 247 at ss_cold and 231 at
-  ff_hot against 239 at tt, and an offset at ff_hot: m3 carries about 0.25 uA
-  more than the 4 uA pedestal with no sense current, and the PMOS mirror
-  gains about 3 % more at that current (static operating points by hand),
-  which together put about 0.18 pC a cycle on C_avg at code 128, near 8 % of
-  the charge a cycle at the crossover. The gain error of the PMOS mirror, 1.6 % low at ss_cold and 0.9 %
-  high at ff_hot at VSNS = VREF, comes from its output sitting at VSNS and its
-  diode at VDD less one gate drive; there is no room for a cascode at 1.62 V.
-- The output mirrors draw the sense current from VDD twice, while m3's own
-  current goes to VSS, so the sensor draws about 15 uW more from VDD in the
-  N_ch = 64 window, which costs that window 1 to 3 points (README).
+- With mismatch the crossover spreads over about 0.1 mW at each corner (five
+  samples); sample 3 reads highest at every corner and sample 5 lowest at
+  three of the four, so the spread follows the devices' draws, not the corner. The sense FET
+  (next point) and the two output mirrors (lvt NMOS units of 64 um2, standard
+  PMOS units of 128 um2) are the largest parts that were estimated; the rest was
+  not separated.
+- At ff_hot the sensor puts about 0.24 uA onto C_avg with no sense current,
+  against 0.07 to 0.12 uA at the other corners, near a tenth of the threshold
+  current there (a sensor-alone deck by hand with VSNS held at VREF: the charge
+  into VSNS with the load at zero, against the charge that C_s and R_l take).
+  The cause is not found; m3 carries more than its 4 uA pedestal with no sense
+  current there. It lowers Pc at ff_hot, where the leak's corner raises it.
+- The output mirrors still draw m3's current from VDD 1.25 times, while m3's own
+  current comes from the stage and goes to VSS.
 - The sense FET belongs to the stage and is still one W = 1 um finger, with
   1.25 % sigma in resistance at tt and 1.81 % at ss_cold. That spread scales
   Pc directly, and through the 6 uA pedestal it is also most of what is left
   of the zero-current offset. Built as four units (two strings of two in
   series), the sense device halves the resistance spread.
-- At ss_cold, 10 mA in the small segment leaves the loop about 15 dB of gain,
+- At ss_cold, 10 mA in the small segment leaves the loop about 16 dB of gain,
   because the pair's gate drive there is about 1.1 V. The N_ch = 1 crossover
   comes at about 9.4 mA at that corner.
 - Reverse sense current below about -4 uA (about -0.9 mA in the high side)

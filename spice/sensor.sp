@@ -193,14 +193,24 @@ xpd1o d1 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=
 * output device and mirrors
 * m3 feeds an NMOS mirror and a PMOS mirror from VDD, because SNS falls to within 0.1 V of VSNS at ss_cold with
 * 10 mA in the small segment, where m3 could not pass its current into VSNS directly. The PMOS mirror feeds VSNS
-* all the time: m3 is off between pulses, and the mirrors' tail after a pulse is part of its charge.
+* all the time: m3 is off between pulses, and the mirrors' tail after a pulse is part of its charge. The NMOS
+* mirror divides by four and the PMOS mirror multiplies by four, so VDD carries m3's current 1.25 times, not twice.
 xm3 outn m3g m3s m3s sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ own well on m3s and wide, so d1 stays above the sinks at 40 uA at ss_cold
-xmn1c outn outn outq VSS sky130_fd_pr__nfet_03v3_nvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ same native device as xmn2c, so both mirror drains sit at outq
-xmn1 outq outn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ lvt input leaves m3 0.5 V at ss_cold
-xmn2 outm1 outn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ mirror output
+xmn1ca outn outn outq VSS sky130_fd_pr__nfet_03v3_nvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ native unit, the same device as xmn2c, so both mirror drains sit at outq
+xmn1cb outn outn outq VSS sky130_fd_pr__nfet_03v3_nvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ native unit
+xmn1cc outn outn outq VSS sky130_fd_pr__nfet_03v3_nvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ native unit
+xmn1cd outn outn outq VSS sky130_fd_pr__nfet_03v3_nvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ native unit
+xmn1a outq outn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ lvt input unit leaves m3 0.5 V at ss_cold, 64 um2 for matching
+xmn1b outq outn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ lvt input unit
+xmn1c outq outn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ lvt input unit
+xmn1d outq outn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ lvt input unit
+xmn2 outm1 outn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ one unit against four, so the PMOS diode carries a quarter of m3's current
 xmn2c outm2 outn outm1 VSS sky130_fd_pr__nfet_03v3_nvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ native cascode holds the mirror's drains within 0.15 V, L within the model's bins
-xmp1 outm2 outm2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ lvt diode
-xmp2 VSNS outm2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ output into the averager
+xmp1 outm2 outm2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ standard Vt, about half the lvt's threshold spread per area; at a quarter of the current its Vsg leaves xmn2c its headroom at ss_cold
+xmp2a VSNS outm2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ four output units restore the gain of one, 128 um2 each for matching
+xmp2b VSNS outm2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ output unit
+xmp2c VSNS outm2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ output unit
+xmp2d VSNS outm2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ output unit
 
 * bias removal, four units steered with the sense window
 xnk1 skn IBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
@@ -209,6 +219,15 @@ xnk3 skn IBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=
 xnk4 skn IBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xsk1 VSNS act skn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode switch
 xsk2 VDD actb skn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the sink in saturation while idle
+
+* averager leak
+* A third of the threshold current leaves C_avg through poly to VSS, two thirds through C_s. The MIM's and the
+* poly's process spreads then pull Pc in opposite directions at the corners where both are high or both low, and
+* the leak's VREF/R does not take VDD's compensation, so it also follows the supply.
+xrl1 VSNS rl1 VSS sky130_fd_pr__res_high_po_0p69 l=639 $ 0.30 Mohm, 0.69 um wide so line width moves it less than the sheet
+xrl2 rl1 rl2 VSS sky130_fd_pr__res_high_po_0p69 l=639 $ 0.30 Mohm
+xrl3 rl2 rl3 VSS sky130_fd_pr__res_high_po_0p69 l=639 $ 0.30 Mohm
+xrl4 rl3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=639 $ 0.30 Mohm, 1.21 Mohm in all carries 0.95 uA at VREF
 
 * averager
 xcav1 VSNS VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ C_avg unit, 1.55 pF
@@ -239,31 +258,31 @@ xpjp vpre PD VSNS VDD sky130_fd_pr__pfet_01v8 w=16 l=0.18 ad=4.64 as=4.64 pd=32.
 * split sampling capacitor
 * C_s is built as 8 units reset to VDD and 17 units reset to VSS. Joined at the
 * share, they hold 8/25 of VDD (0.32 VDD) with no divider or buffer.
-xcsa1 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
-xcsa2 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
-xcsa3 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
-xcsa4 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
-xcsa5 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
-xcsa6 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
-xcsa7 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
-xcsa8 csa VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, 194 fF, reset to VDD
-xcsb1 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb2 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb3 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb4 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb5 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb6 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb7 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb8 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb9 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb10 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb11 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb12 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb13 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb14 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb15 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb16 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
-xcsb17 csb VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ C_s unit, reset to VSS
+xcsa1 csa VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, 133 fF, reset to VDD
+xcsa2 csa VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, 133 fF, reset to VDD
+xcsa3 csa VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, 133 fF, reset to VDD
+xcsa4 csa VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, 133 fF, reset to VDD
+xcsa5 csa VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, 133 fF, reset to VDD
+xcsa6 csa VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, 133 fF, reset to VDD
+xcsa7 csa VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, 133 fF, reset to VDD
+xcsa8 csa VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, 133 fF, reset to VDD
+xcsb1 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb2 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb3 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb4 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb5 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb6 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb7 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb8 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb9 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb10 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb11 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb12 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb13 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb14 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb15 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb16 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
+xcsb17 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
 
 * reset switches
 xrsa csa rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.18 for leakage, 5 ns with 1.6 pF
