@@ -219,7 +219,7 @@ Driver-enable latch dropped inside one step (open)
 
 Stage enable fell for one cycle in the whole charge (open)
    Cause: the kit latch that holds the enable while PWM is high (xenl, a dlxtn_1). In the whole charge at tt (``charge``, N_ch = 1), the CI run of 2ab0750 saved the enable's inputs: at the falling CLK edges at 158.0 us and 256.0 us the latch's output fell from 1.8 V to 0 within about 1.3 ns while its data (the enable request), its gate (PWM), the controller's driver enable and the clock monitor's output all stayed high, and it came back only when PWM fell and opened the latch. That cut the code-160 pulse at 491 ns and one pulse of the code-246 hold, the two code steps whose width fell (``charge_width_falls``). The same run of the CI of 8c02cfa showed the first drop. A static latch with steady inputs should not flip, so this is taken for the same class as the kit flip-flops' artifact at the default time-step tolerance (Gate-level controller enables the drivers early), not shown yet.
-   Fix: open. The enable is to be held without a storage cell, or the latch checked at trtol = 1 in a short copy of the charge bench around 158 us. Listed in ``signoff/pending``.
+   Fix: open. The enable is to be held without a storage cell, or the latch checked at trtol = 1 in a short copy of the charge bench around 158 us. Listed in ``signoff/pending``. The CI run of 03ffe08 showed it again at another place: at the rising PWM edge at 131.507 us, where the latch closes, its output fell with its data and clk_ok steady high, so code 134 got no pulse (rows charge_pulses_per_code and charge_width_falls).
 
 
 Crossover far above 1.5 mW at N_ch = 1
@@ -232,4 +232,4 @@ Crossover benches left out part of the VDD pin
 
 Crossover at the window's edges with mismatch
    Cause: Pc followed C_s alone, and the configuration's corners pair the MIM corner with the process corner, so a C_s unit was 14 % high at ss and 13 % low at ff_hot (a deck of one unit alone, by hand with signoff sim). The sensor also reads high at ff_hot: with VSNS held at VREF it puts about 0.24 uA onto C_avg with no sense current, against 0.07 to 0.12 uA at the other corners (a sensor-alone deck by hand). The lvt output mirrors (1:1, units of 32 and 128 um2, whose threshold spread per area is 1.6 and 1.9 times the standard devices') widened the samples' spread, and drew m3's current from VDD twice. In the CI run of f0a0744 code 128 read 1.429 to 1.527 mW at ss_hot and 0.996 to 1.094 mW at ff_hot over five samples, and code 230 0.932 mW at ff_hot.
-   Fix: a leak of high-resistance poly, 1.21 Mohm from VSNS to VSS, takes a third of the threshold current and C_s the rest (25 units of 8.01 um). The leak's current at VREF is 8 % low at ss_cold, 14 % low at ss_hot and 12 % high at ff_hot, opposite to C_s, so Pc moves less over the corners. The NMOS mirror now divides by four (lvt units of 64 um2) and the PMOS mirror multiplies by four (standard threshold, units of 128 um2), so VDD carries m3's current 1.25 times. Three attempts, by hand with signoff sim: (1) the leak sized for the old threshold with lvt mirrors of 1:4 in units of 16 and 64 um2: code 128 read 0.985 to 1.169 mW at ff_hot and 1.251 to 1.392 at ss_hot, and the N_ch = 64 window 70.75 % at ss_hot; (2) the PMOS mirror in standard threshold with units of 128 um2 and the NMOS units at 32 um2: 1.024 to 1.376 mW over every corner and sample at code 128; (3) the NMOS units at 64 um2 and Pc 3 % higher, to sit between the band's edges: code 128 reads 1.208 to 1.319, 1.242 to 1.375, 1.285 to 1.359 and 1.058 to 1.169 mW at tt, ss_cold, ss_hot and ff_hot, code 80 1.149 to 1.324, code 230 1.156 to 1.368 and N_ch = 1 1.151 to 1.351 mW over the corners, and the sensor loop at 10 mA 53 to 88 degrees. The standard-threshold PMOS mirror at full current had left the NMOS mirror's cascode without headroom at ss_cold (previous entry); at a quarter of the current the sensor-alone deck reads N_s = 243.4 at 10 mA at ss_cold against 244.6 with the lvt mirror. The crossover benches read the flip at whole cycles, about 0.03 mW apart at the held codes and 0.1 mW at N_ch = 1.
+   Fix: a leak of high-resistance poly, 1.21 Mohm from VSNS to VSS, takes a third of the threshold current and C_s the rest (25 units of 8.01 um). The leak's current at VREF is 8 % low at ss_cold, 14 % low at ss_hot and 12 % high at ff_hot, opposite to C_s, so Pc moves less over the corners. The NMOS mirror now divides by four (lvt units of 64 um2) and the PMOS mirror multiplies by four (standard threshold, units of 128 um2), so VDD carries m3's current 1.25 times. Three attempts, by hand with signoff sim: (1) the leak sized for the old threshold with lvt mirrors of 1:4 in units of 16 and 64 um2: code 128 read 0.985 to 1.169 mW at ff_hot and 1.251 to 1.392 at ss_hot, and the N_ch = 64 window 70.75 % at ss_hot; (2) the PMOS mirror in standard threshold with units of 128 um2 and the NMOS units at 32 um2: 1.024 to 1.376 mW over every corner and sample at code 128; (3) the NMOS units at 64 um2 and Pc 3 % higher, to sit between the band's edges (the same figures in the CI run of 03ffe08): code 128 reads 1.208 to 1.319, 1.242 to 1.375, 1.285 to 1.359 and 1.058 to 1.169 mW at tt, ss_cold, ss_hot and ff_hot, code 80 1.149 to 1.324, code 230 1.156 to 1.368 and N_ch = 1 1.151 to 1.351 mW over the corners, and the sensor loop at 10 mA 53 to 88 degrees. The standard-threshold PMOS mirror at full current had left the NMOS mirror's cascode without headroom at ss_cold (previous entry); at a quarter of the current the sensor-alone deck reads N_s = 243.4 at 10 mA at ss_cold against 244.6 with the lvt mirror. The crossover benches read the flip at whole cycles, about 0.03 mW apart at the held codes and 0.1 mW at N_ch = 1.

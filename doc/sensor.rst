@@ -151,8 +151,8 @@ share per cycle.
 | ss_hot | 1.324 | 1.285 to 1.359 | 1.368 | 1.333 (34, 8.5 mA) |
 | ff_hot | 1.149 | 1.058 to 1.169 | 1.156 | 1.151 (27, 9.2 mA) |
 
-By hand with the sign-off command on this revision of the sensor. The limit
-is 1.0 to 1.5 mW. The benches read the flip at whole cycles, about 0.03 mW
+From the CI run of 03ffe08, which gave the same figures as the runs by hand
+with the sign-off command before it. The limit is 1.0 to 1.5 mW. The benches read the flip at whole cycles, about 0.03 mW
 apart at the held codes and about 0.1 mW at N_ch = 1.
 
 Stability. The loop is opened between d1 and the gate of m3 with 1 MH and
@@ -168,8 +168,7 @@ at VREF (drop about 0.2 V at tt and 0.3 V at ss_cold).
 | ss_hot | 87.0 | 65.4 | 61.5 | 64.1 (46.4 dB) |
 | ff_hot | no crossing | 67.1 | 56.5 | 53.3 (51.0 dB) |
 
-Phase margin in degrees, by hand with the sign-off command on this revision
-of the sensor. At ff_hot and -3 uA the loop gain stays below unity.
+Phase margin in degrees, from the CI run of 03ffe08. At ff_hot and -3 uA the loop gain stays below unity.
 
 Comparator (own deck, not in the project). With INP ramped by 10 mV over
 20 cycles, OUT rises at 1.1451 V at tt, ss_cold and ff_hot (one cycle

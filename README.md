@@ -53,29 +53,29 @@ The code rises by exactly one after N_ch complete cycles. Once the input power s
 
 Every charger bench simulates the drawn stage from its extraction, with the parallel fingers merged (`scripts/merge_fingers.py`), and every other block from its schematic. The DPWM and its ramp reference hold no latch (99 and 112 MOS devices, `doc/dpwm.rst`); the controller sequences the ramp reference and drives the DPWM's select lines. The window benches clamp the reservoir on a tracking target that follows SEG through the segment decision, with each corner's tank resistance from the stage-alone calibration bench `tankcal`, run by hand (no row uses it, so `signoff run` leaves it out).
 
-Figures come from the CI run of commit f0a0744 (`.ci/run` in a fresh clone with an empty HOME, 8 cores), which took 5092 s and ended SIGNOFF OPEN for the charger, with its four planted faults caught, and SIGNOFF PASS for the stage. A range is the spread over five mismatch samples. The DNL bench's project rows (duty errors, code-246 margin) are judged over tt's samples; the other corners' figures are printed for reference. The generated tables of the datasheet (`doc/results.rst`) still give every row of the CI run of c9d0612; the crossover rows now count the whole VDD pin but for the controller's own cells.
+Figures come from the CI run of commit 03ffe08 (`.ci/run` in a fresh clone with an empty HOME, 8 cores), which took about 4300 s (from the start of the run to its log's last line; make stopped at the charger's verdict before printing the wall time) and ended SIGNOFF FAIL for the charger, on one row alone: in the whole charge, code 134 got no pulse (the stage-enable latch's upset), which that commit's pending list did not hold and the next one does. Its four planted faults were caught, and the stage ended SIGNOFF PASS. A range is the spread over five mismatch samples. The DNL bench's project rows (duty errors, code-246 margin) are judged over tt's samples; the other corners' figures are printed for reference. The generated tables of the datasheet (`doc/results.rst`) still give every row of the CI run of c9d0612; the crossover rows now count the whole VDD pin but for the controller's own cells.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| N_ch = 16 window efficiency (%) | at least 85 | 92.21 | 91.02 | 90.84 | 92.90 |
-| N_ch = 16 window shift, one step later (points) | at most 0.3 | 0.019 | 0.807 | 0.013 | 0.067 |
+| N_ch = 16 window efficiency (%) | at least 85 | 92.41 | 91.23 | 91.11 | 93.10 |
+| N_ch = 16 window shift, one step later (points) | at most 0.3 | 0.024 | 0.862 | 0.007 | 0.055 |
 | SEG when the N_ch = 16 window opens (V) | at least 0.9 | 1.80 | 1.62 | 1.62 | 1.98 |
-| Staircase settle over the N_ch = 16 window (%) | within 5 | +6.0 | -13.0 | -2.1 | +62.4 |
+| Staircase settle over the N_ch = 16 window (%) | within 5 | +5.3 | -12.5 | -1.4 | +63.8 |
 | Codes 127 to 129 without exactly 16 pulses (win16) | 0 | 0 | 0 | 0 | 0 |
-| N_ch = 64 window efficiency (%) | at least 70 | 73.39 | 41.69 | 69.91 | 76.48 |
-| N_ch = 64 window shift, one step later (points) | at most 0.3 | 5.53 | 34.00 | 2.20 | 0.55 |
-| Staircase settle over the N_ch = 64 window (%) | within 5 | -19.2 | -81.5 | -22.2 | -3.4 |
+| N_ch = 64 window efficiency (%) | at least 70 | 74.62 | 41.15 | 70.91 | 77.13 |
+| N_ch = 64 window shift, one step later (points) | at most 0.3 | 4.89 | 34.95 | 1.80 | 0.61 |
+| Staircase settle over the N_ch = 64 window (%) | within 5 | -16.6 | -82.3 | -20.9 | -3.6 |
 | Highest SEG up to the N_ch = 64 window's end (V) | at most 0.9 | 0.00 | 1.64 | 0.00 | 0.00 |
-| Whole charge at N_ch = 1: reservoir at DONE, share of 246/256 VDD (%) | at least 80 | 81.13 |  |  |  |
-| Whole charge: codes without exactly one pulse; DONE cycle less 236 | 0; 0 | 0; 0 |  |  |  |
+| Whole charge at N_ch = 1: reservoir at DONE, share of 246/256 VDD (%) | at least 80 | 80.98 |  |  |  |
+| Whole charge: codes without exactly one pulse; DONE cycle less 236 | 0; 0 | 1; 0 |  |  |  |
 | Whole charge: code steps whose width does not rise | 0 | 1 |  |  |  |
 | Whole charge: low-side gate, high-side gate at the end (V) | at most 0.3; at least 1.5 | -0.00; 1.80 |  |  |  |
-| Full charge at N_ch = 16, model (%) | at least 85 | 92.04 | 91.80 | 90.61 | 92.14 |
-| Model's N_ch = 16 window against the transistors' at tt (points) | within 2 | 0.063 (92.14 against 92.21) | | | |
-| Crossover input power at code 128, five samples (mW) | 1.0 to 1.5 | 1.215 to 1.323 | 1.279 to 1.378 | 1.429 to 1.527 | 0.996 to 1.094 |
-| Crossover input power at code 80 (mW) | 1.0 to 1.5 | 1.251 | 1.281 | 1.449 | 1.009 |
-| Crossover input power at code 230 (mW) | 1.0 to 1.5 | 1.196 | 1.296 | 1.418 | 0.932 |
-| Crossover input power at N_ch = 1 from an empty reservoir (mW) | 1.0 to 1.5 | 1.294 | 1.409 | 1.475 | 1.088 |
+| Full charge at N_ch = 16, model (%) | at least 85 | 92.25 | 92.03 | 90.89 | 92.33 |
+| Model's N_ch = 16 window against the transistors' at tt (points) | within 2 | 0.006 (92.40 against 92.41) | | | |
+| Crossover input power at code 128, five samples (mW) | 1.0 to 1.5 | 1.208 to 1.319 | 1.242 to 1.375 | 1.285 to 1.359 | 1.058 to 1.169 |
+| Crossover input power at code 80 (mW) | 1.0 to 1.5 | 1.245 | 1.315 | 1.324 | 1.149 |
+| Crossover input power at code 230 (mW) | 1.0 to 1.5 | 1.310 | 1.326 | 1.368 | 1.156 |
+| Crossover input power at N_ch = 1 from an empty reservoir (mW) | 1.0 to 1.5 | 1.340 | 1.351 | 1.333 | 1.151 |
 | DPWM DNL, codes 10 to 246, five samples (LSB) | at most 0.5 | 0.143 to 0.421 | 0.089 to 0.290 | 0.119 to 0.469 | 0.445 to 0.613 |
 | DNL bench: stray pulses; missing codes | 0; 0 | 0; 0 |  |  |  |
 | Duty error at code 10, five samples (LSB) | within 2 | -1.28 to +0.05 |  |  |  |
@@ -84,28 +84,28 @@ Figures come from the CI run of commit f0a0744 (`.ci/run` in a fresh clone with 
 | Code-246 margin to the next edge, five samples (ns) | at least 25 | 25.8 to 42.0 |  |  |  |
 | Ramp cut for one cycle: edges without a pulse; stray pulses | 0; 0 | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
 | Clock stop: time the stage stays enabled (us) | 1.5 to 6 | 3.27 | 4.42 | 4.14 | 2.51 |
-| Clock stop: reservoir charge lost in 20 us (nC) | at most 200 | 56.3 | 75.5 | 71.2 | 43.1 |
+| Clock stop: reservoir charge lost in 20 us (nC) | at most 200 | 56.3 | 75.5 | 71.1 | 43.1 |
 | Clock stop: high-side gate at least; low-side gate at most, after 6 us (V) | 1.5; 0.3 | 1.80; 0.00 | 1.62; 0.00 | 1.62; 0.00 | 1.98; 0.00 |
 | PD release to the first valid code-10 pulse (us) | at most 10 | 6.00 | 7.01 | 6.01 | 8.00 |
-| Re-release after a PD cut at code 200 to the first settled pulse (us) | at most 10 | 7.00 | 12.01 | 12.01 | 12.00 |
-| Power-down current, CLK running, reservoir empty and full (uA) | at most 2 |  |  |  | 0.27 to 0.37 |
-| Control power, VDD pin, ten cycles from 8.5 us (uW) | at most 160 | 91.49 |  |  |  |
+| Re-release after a PD cut at code 200 to the first settled pulse (us) | at most 10 | 8.00 | 12.01 | 12.01 | 12.00 |
+| Power-down current, CLK running, reservoir empty and full (uA) | at most 2 |  |  |  | 0.26 to 0.37 |
+| Control power, VDD pin, ten cycles from 8.5 us (uW) | at most 160 | 82.60 |  |  |  |
 | Synthesised controller's output edges off the RTL's | 0 | 0 |  |  |  |
 | Bias start-up (us) | at most 5 | 0.51 | 0.56 | 0.56 | 0.47 |
 | Both switches on together (ns) | 0 | 0 | 0 | 0 | 0 |
-| Ramp reference loop, margin from a step (degrees) | at least 45 | 88 | no step above the noise | no step above the noise | not read (no sensor crossing) |
-| Sensor loop at its three bias points (degrees) | at least 45 | 94, 64, 59 | 82, 69, 65 | 87, 65, 62 | no crossing, 67, 56 |
-| Sensor loop with 10 mA in the small segment (degrees) | at least 45 | 57.3 | 88.9 | 64.2 | 53.4 |
+| Ramp reference loop, margin from a step (degrees) | at least 45 | 85 | no step above the noise | no step above the noise | not read (no sensor crossing) |
+| Sensor loop at its three bias points (degrees) | at least 45 | 94, 65, 59 | 82, 69, 65 | 87, 65, 61 | no crossing, 67, 56 |
+| Sensor loop with 10 mA in the small segment (degrees) | at least 45 | 57.2 | 88.2 | 64.1 | 53.3 |
 | Controller self-checking bench, failures (RTL with the model) | 0 | 0 |  |  |  |
 | Controller outputs unknown after reset | 0 | 0 |  |  |  |
 | Controller layout: routing, DRC and antenna violations; worst slack (ns) | 0; at least 0 | 0.000; 0.121 |  |  |  |
-| Stage alone, extracted, N_ch = 16 window (%) | at least 85 |  |  |  |  |
+| Stage alone, extracted, N_ch = 16 window (%) | at least 85 | 96.07 | 95.73 | 95.51 | 96.16 |
 
 Rows that miss stand in `signoff/pending` with these figures and their causes where found (Design failures, `doc/failures.rst`). The sensor loop at 10 mA in the small segment, the current that N_ch = 1 reaches before the crossover, is judged by its own row (bench sensor10), since the stability bench's run at ff_hot gives no value while its lowest bias point has no unity-gain crossing.
 
 ### Simulation cost
 
-The CI run of f0a0744 took 5092 s on 8 cores, against the 30-minute aim and the 45-minute bound (`ci_time` in `signoff/pending`). It added the N_ch = 1 crossover bench (four 50 us whole-charger runs) and the crossover benches' second deck to the runs of the CI run of c9d0612, which took 4050 s and summed to about 500 CPU-minutes, one ngspice thread each, against the 240 that would let a 2-core machine land. The table below is that earlier run's, from the start and end times of its run folders, since report.json gives each check's wall time only.
+The CI run of 03ffe08 took about 4300 s on 8 cores and that of f0a0744 5092 s, against the 30-minute aim and the 45-minute bound (`ci_time` in `signoff/pending`). Both hold the N_ch = 1 crossover bench (four 50 us whole-charger runs) and the crossover benches' second deck beside the runs of the CI run of c9d0612, which took 4050 s and summed to about 500 CPU-minutes, one ngspice thread each, against the 240 that would let a 2-core machine land. The table below is that earlier run's, from the start and end times of its run folders, since report.json gives each check's wall time only.
 
 | Bench | Runs | CPU-minutes | Longest run (minutes) |
 |---|---|---|---|
