@@ -285,8 +285,8 @@ xcsb16 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
 xcsb17 csb VSS sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01 $ C_s unit, reset to VSS
 
 * reset switches
-xrsa csa rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.18 for leakage, 5 ns with 1.6 pF
-xrsb csb rstd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ns with 3.3 pF
+xrsa csa rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.18 for leakage, within 5 ns with the 1.1 pF of eight units
+xrsb csb rstd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ within 5 ns with the 2.3 pF of seventeen units
 
 * discharge in power-down
 * Both halves go to VSS, so the lvt share switches see no voltage and do not
